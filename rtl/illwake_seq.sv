@@ -10,6 +10,7 @@ module illwake_seq #(
     parameter int PRESET_CYCLES = 24,
     parameter int READY_CYCLES  = 80
 ) (
+    input  logic        por,
     input  logic        en,
     input  logic        ckv,
     input  logic [5:0]  trim,
@@ -27,13 +28,15 @@ module illwake_seq #(
     logic [COUNT_BITS-1:0] count;
     logic                  settled;
     logic                  open;
-    logic                  draining;
+    logic                  reset;
     logic                  clear;
 
-    // Clear comes from a process that runs at time zero. A co-simulation that
-    // starts with EN already low sees no edge on EN, and the flops would stay
-    // unknown until the first one.
-    always_comb clear = !en;
+    // Both clears come from processes that run at time zero, because a
+    // co-simulation whose inputs start at their levels shows Icarus no edge.
+    // The count restarts only once a stop has finished, so a short drop of EN
+    // inside a CKV phase leaves a running clock alone.
+    always_comb reset = por;
+    always_comb clear = reset || (!en && !open);
 
     // Trim decode
     always_comb begin
@@ -63,27 +66,20 @@ module illwake_seq #(
         end
     end
 
-    // The gate opens in a CKV low phase, so the clock-gate latch takes GATE
-    // while CLK is low rather than racing the falling edge that opens it.
-    always_ff @(negedge ckv or posedge clear) begin
-        if (clear)
+    // The gate opens and closes only in a CKV low phase, where the clock-gate
+    // latch is transparent, so CLK never carries a cut pulse. EN reaches it
+    // through this flop alone.
+    always_ff @(negedge ckv or posedge reset) begin
+        if (reset)
             open <= 1'b0;
         else
-            open <= settled;
+            open <= en && settled;
     end
 
-    // Bias stays on after EN falls until CKV is low, so the clock-gate latch
-    // has closed on GATE low before the VCO loses its current.
-    always_latch begin
-        if (en && open)
-            draining = 1'b1;
-        else if (!ckv)
-            draining = 1'b0;
-    end
-
-    assign run   = en || draining;
-    assign pre   = en && count < COUNT_BITS'(PRESET_CYCLES);
-    assign gate  = en && open;
+    // Bias stays on after EN falls until the gate has closed in a low phase
+    assign run   = (en || open) && !reset;
+    assign pre   = en && !reset && count < COUNT_BITS'(PRESET_CYCLES);
+    assign gate  = open;
     assign ready = en && open;
 
 endmodule

@@ -7,6 +7,7 @@
 // The ngspice Icarus shim carries at most 32 bits a port, and a 63-bit port
 // arrives shifted by 32, so the thermometer leaves in two halves.
 module illwake_seq_cosim (
+    input  logic        por,
     input  logic        en,
     input  logic        ckv,
     input  logic [5:0]  trim,
@@ -19,8 +20,14 @@ module illwake_seq_cosim (
 );
 
     logic [62:0] t;
+    logic        boot = 1'b1;
+
+    // A bench that starts from a settled supply has had its power-on reset
+    // already, so the sequencer gets that reset for its first tick.
+    initial #1 boot = 1'b0;
 
     illwake_seq sequencer (
+        .por   (por || boot),
         .en    (en),
         .ckv   (ckv),
         .trim  (trim),
