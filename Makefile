@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
-CELLS    := bmref rref scbank ota vco noc
+CELLS    := bmref rref scbank ota vco noc por
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
