@@ -137,7 +137,7 @@ C {lab_pin.sym} 4580 600 0 0 {name=l54 lab=run_b}
 C {lab_pin.sym} 4620 630 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 4620 600 0 1 {name=l56 lab=VSS}
 T {RUN low pulls OUT to VSS, L=4 for pA leakage} 4540 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MT[1:0] L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MT[3:0] L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 120 970 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 80 1000 0 0 {name=l58 lab=bp}
 C {lab_pin.sym} 120 1030 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 120 1000 0 1 {name=l60 lab=VDD}
-T {tail of two units, 0.77 nA: gm near 8 nS} 40 1060 0 0 0.3 0.3 {}
+T {tail of four units, 1.7 nA: gm near 17 nS} 40 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MI1 L=20 W=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1120 970 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 1080 1000 0 0 {name=l66 lab=INN}
 C {lab_pin.sym} 1120 1030 0 1 {name=l67 lab=fold2}
 C {lab_pin.sym} 1120 1000 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MF1 L=20 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MF1 L=20 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1620 970 0 1 {name=l69 lab=fold1}
 C {lab_pin.sym} 1580 1000 0 0 {name=l70 lab=IB}
 C {lab_pin.sym} 1620 1030 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l72 lab=VSS}
-T {fold near 1.5x input current, 0.5 mV of offset sigma} 1540 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MF2 L=20 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold near 1.6x input current, 0.35 mV of offset sigma} 1540 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MF2 L=20 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -239,24 +239,50 @@ C {lab_pin.sym} 80 1400 0 0 {name=l102 lab=IBVCO}
 C {lab_pin.sym} 120 1430 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 120 1400 0 1 {name=l104 lab=VSS}
 T {replica of the VCO control device} 40 1460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MP1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MNB[3:0] L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1370 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 580 1400 0 0 {name=l106 lab=pre_b}
-C {lab_pin.sym} 620 1430 0 1 {name=l107 lab=buf_bias}
-C {lab_pin.sym} 620 1400 0 1 {name=l108 lab=VDD}
-T {buffer enable} 540 1460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1400 0 0 {name=MP2 L=1 W=94 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 1370 0 1 {name=l201 lab=bsw}
+C {lab_pin.sym} 580 1400 0 0 {name=l202 lab=IBVCO}
+C {lab_pin.sym} 620 1430 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 620 1400 0 1 {name=l204 lab=VSS}
+T {buffer bias: four short copies of the replica, about 40 nA, small gates start in us} 540 1460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MNBS L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 1370 0 1 {name=l109 lab=buf_bias}
-C {lab_pin.sym} 1080 1400 0 0 {name=l110 lab=bp}
+C {lab_pin.sym} 620 1670 0 1 {name=l205 lab=bt}
+C {lab_pin.sym} 580 1700 0 0 {name=l206 lab=PRE}
+C {lab_pin.sym} 620 1730 0 1 {name=l207 lab=bsw}
+C {lab_pin.sym} 620 1700 0 1 {name=l208 lab=VSS}
+T {buffer enable} 540 1760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=MPBD L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 1670 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 1080 1700 0 0 {name=l210 lab=bt}
+C {lab_pin.sym} 1120 1730 0 1 {name=l211 lab=bt}
+C {lab_pin.sym} 1120 1700 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1700 0 0 {name=MPBO L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1670 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 1580 1700 0 0 {name=l214 lab=PRE}
+C {lab_pin.sym} 1620 1730 0 1 {name=l215 lab=bt}
+C {lab_pin.sym} 1620 1700 0 1 {name=l216 lab=VDD}
+T {PRE low: tail off} 1540 1760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1400 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 1370 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 1080 1400 0 0 {name=l110 lab=bt}
 C {lab_pin.sym} 1120 1430 0 1 {name=l111 lab=buf_tail}
 C {lab_pin.sym} 1120 1400 0 1 {name=l112 lab=VDD}
-T {buffer tail near 80 nA} 1040 1460 0 0 0.3 0.3 {}
+T {buffer tail near 40 nA, mirrored 1:1} 1040 1460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MP3 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -88,8 +88,9 @@ def schematic():
     lines += nfet("MSD", 1000, 560, 0.42, 0.15, "VHOLD", "PSB", "VHOLD")
     lines.append(text("C_hold 2 pF: 0.2 mV of PS charge", 1100, 480))
     lines += cap("XCH[1:0]", 1200, 560, 21.99, 21.99, "VHOLD", "VSS")
-    lines.append(text("C2 27 pF, 4.5 C_sw: holds VSC through P1", 1400, 480))
-    lines += cap("XC2[3:0]", 1500, 560, 57.94, 57.94, "VSC", "VSS")
+    lines.append(text("C2 2.5 pF, 0.45 C_sw: VSC forgets 70 % of its error each cycle, so the branch pole sits near 6 kHz",
+                      1400, 480))
+    lines += cap("XC2", 1500, 560, 35.2, 35.2, "VSC", "VSS")
 
     # Fixed part
     fixed = FIXED_PLATES * mim(PLATE_SIDE, PLATE_SIDE)
