@@ -1,10 +1,6 @@
 * ------------------------------------------------------------------------------
-* fixture.inc    macro with supplies, pins and output loads
+* fixture.inc    macro with its pins and output loads
 * ------------------------------------------------------------------------------
-
-* Supplies, analog blocks apart from the logic
-vdda   vdda  0  {vdd}
-vddl   vddl  0  {vdd}
 
 * Trim pins: code, stepped to code_step at t_step
 .param bit5  = {floor(code/32) - 2*floor(code/64)}

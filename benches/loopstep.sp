@@ -10,10 +10,11 @@ illwake locked loop, one trim step
 .param t_off     = 4m
 
 .include ../spice/illwake.spice
+.include supply.inc
 .include fixture.inc
 .include enable.inc
 
-.tran 100n 3m 0 500n
+.tran 100n 3m 0 100n
 .save v(xdut.ckv)
 
 .control

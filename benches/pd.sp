@@ -10,6 +10,7 @@ illwake power-down after a short run
 .param t_off     = 300u
 
 .include ../spice/illwake.spice
+.include supply.inc
 .include fixture.inc
 .include enable.inc
 

@@ -7,9 +7,9 @@
 .param t_step    = 1
 .param t_on      = 20u
 .param t_arm     = 2.8m
-.param t_stop    = 5u
 
 .include ../spice/illwake.spice
+.include supply.inc
 .include fixture.inc
 
 * EN rises at t_on and falls t_stop after the first chosen CLK edge past t_arm
@@ -24,7 +24,7 @@ ren    end   en  10k
 .model stop_in   adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model stop_hold d_dff clk_delay=1n rise_delay={t_stop} fall_delay={t_stop} ic=0
 .model stop_and  d_and rise_delay=1n fall_delay=1n
-.model stop_out  dac_bridge out_low=0 out_high={vdd} t_rise=100n t_fall=100n
+.model stop_out  dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 .tran 100n {t_arm + 200u} 0 500n
 .save v(en) v(clk) v(ready) v(xdut.run)

@@ -1,7 +1,9 @@
-illwake stop in the CKV low phase
+illwake stop at a falling CLK edge
 * ------------------------------------------------------------------------------
-* stop_low.sp    EN falls 5 us after a CLK pulse ends
+* stop_fall.sp    EN falls 2 ns after a CLK falling edge
 * ------------------------------------------------------------------------------
+
+.param t_stop = 2n
 
 aedge  dclk  dedge  stop_edge
 .model stop_edge d_inverter rise_delay=1n fall_delay=1n

@@ -10,18 +10,19 @@ illwake wake-up, settled frequency and stop
 .param t_off     = {t_on + 6m}
 
 .include ../spice/illwake.spice
+.include supply.inc
 .include fixture.inc
 .include enable.inc
 
-.tran 100n {t_off + 120u} 0 500n
-.save v(en) v(clk) v(ready) i(vdda) i(vddl) v(xdut.xanalog.xcore.vctrl)
+.tran 100n {t_off + 120u} 0 100n
+.save v(en) v(clk) v(ready) i(vdda) i(vddl) v(xdut.ckv) v(xdut.pre)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.txt v(en) v(clk) v(ready) i(vdda) i(vddl) v(xdut.xanalog.xcore.vctrl)
+wrdata wake.txt v(en) v(clk) v(ready) i(vdda) i(vddl) v(xdut.ckv) v(xdut.pre)
 .endc
 
 .end

@@ -8,12 +8,25 @@ import re
 import sys
 from pathlib import Path
 
-from . import loop, measure
+import numpy as np
+
+from . import loop, loopgain, measure, waves
 
 TEMPERATURES = (0, 18, 35, 53, 70)
 LINE_SUPPLIES = (1.62, 1.98)
 DEFAULT_CODE = 28
 KIT_RESISTORS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_resistors.spice"
+
+
+def printed(text, names, what):
+    """The values that a deck printed as "name = number"."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not match:
+            raise measure.MeasureError(f"{what}: {name} was not printed")
+        found[name] = float(match[1])
+    return found
 
 
 def line(setup):
@@ -107,8 +120,8 @@ def bank_deck(vdd, level=0.18):
     return "\n".join(lines)
 
 
-def bank_capacitances(setup, name="bank"):
-    """Switched capacitance of every code, in F."""
+def bank_capacitances(setup, name="bank", kept=False):
+    """Switched capacitance of every code, in F, and with kept what stays on VSC with P1 open."""
     text = loop.run_text(setup, name, bank_deck(setup.vdd))
     opened = re.findall(r"(?m)^open = (\S+)", text)
     totals = re.findall(r"(?m)^total = (\S+)", text)
@@ -118,7 +131,7 @@ def bank_capacitances(setup, name="bank"):
     found = [float(total) - float(opened[0]) for total in totals]
     if min(found) <= 0:
         raise measure.MeasureError(f"{name}: a code shows no switched capacitance")
-    return found
+    return (found, float(opened[0])) if kept else found
 
 
 def steps_pct(capacitances):
@@ -169,10 +182,7 @@ def branch_deck(vdd, code, start, frequency=F0):
 def branch_hold(setup, code, start):
     """VHOLD and VREF of the switched branch clocked at f0 with the trim code given, in V."""
     text = loop.run_text(setup, f"branch_{code}", branch_deck(setup.vdd, code, start))
-    found = [re.search(rf"(?m)^{name}\s*=\s*(\S+)", text) for name in ("vhold", "vref")]
-    if not all(found):
-        raise measure.MeasureError(f"branch at code {code}: VHOLD or VREF was not measured")
-    hold, reference = (float(match[1]) for match in found)
+    hold, reference = printed(text, ("vhold", "vref"), f"branch at code {code}").values()
     if hold <= 0 or reference <= 0:
         raise measure.MeasureError(f"branch at code {code}: VHOLD = {hold:g} V, VREF = {reference:g} V")
     return hold, reference
@@ -182,10 +192,13 @@ def reference_deck(vdd, level=0.18):
     """bmref into rref and into a source that holds VSC near its locked level."""
     return "\n".join([f"vdd vdd 0 {vdd}", RUN_AFTER_START.format(vdd=vdd), f"vsc isc 0 {level}",
                        "xbm vdd 0 run ir isc ibota ibvco ibnoc bmref", "xr ir 0 rref",
-                       f"xlo ibota ibota 0 0 {VCO_CONTROL}", f"xlv ibvco ibvco 0 0 {VCO_CONTROL}",
+                       "vso ibota dota 0", f"xlo dota dota 0 0 {VCO_CONTROL}",
+                       "vsv ibvco dvco 0", f"xlv dvco dvco 0 0 {VCO_CONTROL}",
                        f"xln ibnoc ibnoc 0 0 {VCO_CONTROL}",
                        ".tran 1u 1.5m 0 5u", ".control", "run", "set numdgt=12",
-                       "meas tran vref avg v(ir) from=1.2m to=1.5m", "meas tran isc avg i(vsc) from=1.2m to=1.5m", ".endc"])
+                       "meas tran vref avg v(ir) from=1.2m to=1.5m", "meas tran isc avg i(vsc) from=1.2m to=1.5m",
+                       "meas tran ibota avg i(vso) from=1.2m to=1.5m", "meas tran ibvco avg i(vsv) from=1.2m to=1.5m",
+                       ".endc"])
 
 
 def offset_deck(vdd, level=0.18):
@@ -216,8 +229,9 @@ def nearest(frequencies, target=F0):
 
 def block_figures(setup):
     """VREF and ISC of the reference, R at its current and the ota's offset at VREF."""
-    text = loop.run_text(setup, "reference", reference_deck(setup.vdd))
-    vref, isc = (float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)[1]) for name in ("vref", "isc"))
+    reference = printed(loop.run_text(setup, "reference", reference_deck(setup.vdd)),
+                        ("vref", "isc", "ibota", "ibvco"), "reference")
+    vref, isc = reference["vref"], reference["isc"]
     resistance_text = loop.run_text(setup, "resistor", "\n".join(["ir 0 ir 35n", "xr ir 0 rref", ".control", "op",
                                                                  "print v(ir)", ".endc"]))
     resistance = float(re.search(r"(?m)^v\(ir\) = (\S+)", resistance_text)[1]) / 35e-9
@@ -228,7 +242,8 @@ def block_figures(setup):
         raise measure.MeasureError("the ota never reached the control level in its offset sweep")
     if isc <= 0 or current <= 0:
         raise measure.MeasureError(f"the reference gave ISC = {isc:g} A and IR = {current:g} A")
-    return {"vref": vref, "ratio": isc / current, "resistance": resistance, "offset": float(found[1]) - vref}
+    return {"vref": vref, "ratio": isc / current, "resistance": resistance, "offset": float(found[1]) - vref,
+            "ibota": reference["ibota"], "ibvco": reference["ibvco"]}
 
 
 def predicted_frequencies(setup, figures, capacitances, code=DEFAULT_CODE):
@@ -266,7 +281,86 @@ def spread(setup):
             "hold_mv": hold * 1e3}
 
 
-COMMANDS = {"spread": spread, "trim": trim, "trimrange": trimrange, "line": line, "drift": drift, "drift_tc": lambda setup: drift(setup, True)}
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def ota_ac_deck(vdd, vref, ibota, ibvco):
+    """The ota biased by the reference's currents, OUT held at the replica level, with INP or OUT driven."""
+    return "\n".join([
+        ".param drive_in=1 drive_out=0", f"vdd vdd 0 {vdd}", f"vrun run 0 {vdd}", "vpre pre 0 0",
+        f"iib vdd ib {ibota:.6g}", f"iibv vdd ibvco {ibvco:.6g}", f"vinn inn 0 {vref:.6g}",
+        f"vinp inp 0 dc {vref:.6g} ac {{drive_in}}", "xota inp inn out ib run pre ibvco vdd 0 ota",
+        "vout out hold dc 0 ac {drive_out}", "ehold hold 0 ibvco 0 1",
+        # the VCO's six control gates hang on OUT
+        *(f"xgate{index} gd{index} out 0 0 {VCO_CONTROL}" for index in range(6)),
+        *(f"vgd{index} gd{index} 0 {vdd / 2:.4g}" for index in range(6)),
+        ".control", "set numdgt=12", "ac dec 20 10 100k",
+        "let gm_real = real(i(vout))", "let gm_imag = imag(i(vout))",
+        "let cin = -imag(i(vinp))/(2*pi*frequency)",
+        "set wr_singlescale", "set wr_vecnames", "wrdata ota_ac.txt gm_real gm_imag cin",
+        "alterparam drive_in=0", "alterparam drive_out=1", "reset", "ac lin 1 1k 1k",
+        "let cout = -imag(i(vout))/(2*pi*1k)", "print cout", ".endc"])
+
+
+def vco_gain_deck(vdd, current):
+    """The vco on a replica of its control device fed at two currents; the second run is 10 % higher."""
+    return "\n".join([
+        f".param current={current:.6g}", f"vdd vdd 0 {vdd}", "vrun run 0 pwl(0 0 20u 0 20.1u {vdd})",
+        f"iset vdd vctrl {{current}}", f"xrep vctrl vctrl 0 0 {VCO_CONTROL}", "xvco vctrl run ckv vdd 0 vco",
+        "xckb ckv 0 0 vdd vdd ckb sky130_fd_sc_hd__clkbuf_1", ".tran 100n 0.8m 0 50n", ".control", "set numdgt=12",
+        "run", f"meas tran ta when v(ckv)={vdd / 2:.4g} rise=1 td=0.5m",
+        f"meas tran tb when v(ckv)={vdd / 2:.4g} rise=7 td=0.5m", "meas tran v_low avg v(vctrl) from=0.5m to=0.8m",
+        "let f_low = 6/(tb - ta)", "print f_low", "alterparam current=" + f"{1.1 * current:.6g}", "reset", "run",
+        f"meas tran tc when v(ckv)={vdd / 2:.4g} rise=1 td=0.5m",
+        f"meas tran td when v(ckv)={vdd / 2:.4g} rise=7 td=0.5m", "meas tran v_high avg v(vctrl) from=0.5m to=0.8m",
+        "let f_high = 6/(td - tc)", "print f_high", ".endc"])
+
+
+def hold_deck(vdd):
+    """scbank with every switch open and VHOLD driven by a small AC source."""
+    units = " ".join("0" for _ in range(63))
+    return "\n".join([f"vdd vdd 0 {vdd}", "vhold vhold 0 dc 0.18 ac 1", "vsc vsc 0 0.18",
+                       f"xbank vsc vhold 0 {vdd} 0 {vdd} 0 {vdd} {units} vdd 0 scbank", ".control",
+                       "set numdgt=12", "ac lin 1 1k 1k", "let chold = -imag(i(vhold))/(2*pi*1k)", "print chold",
+                       ".endc"])
+
+
+def loop_margin(setup, figures, capacitances, frequency=F0):
+    """Crossover and phase margin of the sampled loop from its block figures, with the ota's own lag."""
+    text = loop.run_text(setup, "ota_ac", ota_ac_deck(setup.vdd, figures["vref"], figures["ibota"], figures["ibvco"]))
+    output = printed(text, ("cout",), "ota output")["cout"]
+    ac = waves.read(setup.folder / "ota_ac.txt", ["gm_real", "gm_imag", "cin"])
+    transconductance = ac["gm_real"] + 1j * ac["gm_imag"]
+    vco = printed(loop.run_text(setup, "vco_gain", vco_gain_deck(setup.vdd, figures["ibvco"])),
+                  ("f_low", "f_high", "v_low", "v_high"), "vco gain")
+    if vco["v_high"] <= vco["v_low"] or vco["f_high"] <= vco["f_low"]:
+        raise measure.MeasureError(f"vco gain: a higher current gave {vco}")
+    relative_gain = math.log(vco["f_high"] / vco["f_low"]) / (vco["v_high"] - vco["v_low"])
+    hold = printed(loop.run_text(setup, "hold", hold_deck(setup.vdd)), ("chold",), "hold")["chold"]
+    switched, kept = capacitances[DEFAULT_CODE], figures["open"]
+    held = hold + float(np.interp(1e3, ac["time"], ac["cin"]))
+    gm = abs(transconductance[0])
+    constant = loopgain.constant(gm, output, relative_gain * frequency, figures["vref"], frequency)
+    branch = kept / (kept + switched)
+    sample = held / (held + kept + switched)
+    crossing, margin = loopgain.margin(constant, branch, sample)
+    lag = np.degrees(np.interp(crossing * frequency, ac["time"], np.unwrap(np.angle(transconductance)))
+                     - np.angle(transconductance[0]))
+    return {"gm_ns": gm * 1e9, "cout_pf": output * 1e12, "kvco_pct_per_mv": relative_gain / 10,
+            "branch_share": branch, "hold_share": sample, "loop_k": constant, "f_cross_hz": crossing * frequency,
+            "ota_lag_deg": lag, "pm_deg": margin + lag}
+
+
+def loopgain_bench(setup):
+    figures = block_figures(setup)
+    capacitances, kept = bank_capacitances(setup, kept=True)
+    figures["open"] = kept
+    return loop_margin(setup, figures, capacitances)
+
+
+COMMANDS = {"spread": spread, "trim": trim, "trimrange": trimrange, "line": line, "drift": drift, "drift_tc": lambda setup: drift(setup, True),
+            "loopgain": loopgain_bench}
 
 
 def main(argv):

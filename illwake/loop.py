@@ -51,23 +51,11 @@ class Setup:
             raise RunError(f"signoff's variables are not all set: {error}") from None
 
 
-def macro_text(folder):
-    """The macro's SPICE with the sequencer's image linked into the run folder."""
-    image = ROOT / "build/seq/illwake_seq.vvp"
-    if not image.is_file():
-        raise RunError(f"{image} is not built: run make seq")
-    link = folder / "illwake_seq.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(image)
-    # ngspice lowers the case of sim_args, so the image is named from the run folder
-    return inline(ROOT / "spice/illwake.spice").replace("$ROOT/build/seq/illwake_seq.vvp", "./illwake_seq.vvp")
-
-
-def run_text(setup, name, body, before="", minutes=20, macro=False):
+def run_text(setup, name, body, before="", minutes=20):
     """Run a deck whose .control section prints what is wanted; return ngspice's output."""
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", f".include {setup.netlist}",
-                                macro_text(setup.folder) if macro else "", body, ".end", ""]))
+                                body, ".end", ""]))
     return _ngspice(setup, deck, name, minutes)
 
 
@@ -85,31 +73,36 @@ def _ngspice(setup, deck, name, minutes):
     return done.stdout
 
 
-def simulate(setup, name, body, signals, before="", minutes=20, macro=True, models="", netlist=None):
-    """Run one deck made of the header, extra models, cells, macro and body; return its table."""
+def simulate(setup, name, body, signals, before="", minutes=20, models="", netlist=None):
+    """Run one deck made of the header, extra models, cells and body; return its table."""
     deck = setup.folder / f"{name}.sp"
     table = setup.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     deck.write_text("\n".join([
         f"* {name}", before, f".include {setup.header}", models, f".include {netlist or setup.netlist}",
-        macro_text(setup.folder) if macro else "", body,
+        body,
         ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {table.name} {' '.join(signals)}", ".endc", ".end", ""]))
     _ngspice(setup, deck, name, minutes)
     return waves.read(table, signals)
 
 
-def loop_deck(code, stop, extra=""):
-    """Fixture and analysis of a loop run from the preset, with the trim code given."""
-    return "\n".join([f".param code={code}", f".param code_step={code}", ".param t_step=1", ".param t_on=20u",
-                      f".param t_off={stop + 1e-3}",
-                      inline(ROOT / "benches/fixture.inc"), inline(ROOT / "benches/enable.inc"), extra, f".tran 100n {stop} 0 500n",
-                      ".save v(en) v(clk) v(ready) i(vdda)"])
+# A core run settles within 1.7 ms of RUN at every corner, and its frequency is the mean
+# of the next 0.5 ms, whose halves must agree.
+CORE_SETTLED = 1.75e-3
+CORE_WINDOW = 0.5e-3
 
 
-def locked_frequency(setup, name, code, stop=3e-3, window=0.5e-3, before="", extra="", models="", netlist=None):
-    """Mean CLK frequency over the last window of a loop run started from the preset, in Hz."""
-    table = simulate(setup, name, loop_deck(code, stop, extra), ["v(clk)", "v(ready)", "v(en)", "i(vdda)"], before,
-                     models=models, netlist=netlist)
-    edges = measure.crossings(table["time"], table["v(clk)"], setup.vdd / 2, True)
-    return measure.mean_frequency(edges, stop - window, stop)
+def core_deck(code, stop, extra=""):
+    """The analog core alone from the preset, with the trim code given."""
+    return "\n".join([f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m", inline(ROOT / "benches/core.inc"),
+                      extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
+
+
+def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None):
+    """Settled CKV frequency of the core from the preset, in Hz."""
+    stop = CORE_SETTLED + CORE_WINDOW
+    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, models=models,
+                     netlist=netlist)
+    edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
+    return measure.settled_frequency(edges, CORE_SETTLED, stop)

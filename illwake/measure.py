@@ -32,6 +32,21 @@ def mean_frequency(edges, start, stop, least=4):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def settled_frequency(edges, start, stop, tolerance=2e-4, least=8):
+    """Mean frequency over [start, stop], refused when the window's two halves disagree.
+
+    A loop that still rings or drifts reads wrong by its motion, so a run whose halves differ by
+    more than the tolerance (a share) is a failed run, not a figure.
+    """
+    middle = (start + stop) / 2
+    first_half = mean_frequency(edges, start, middle, least // 2)
+    second_half = mean_frequency(edges, middle, stop, least // 2)
+    if abs(second_half / first_half - 1) > tolerance:
+        raise MeasureError(f"not settled: the halves of {start:g} to {stop:g} s differ by "
+                           f"{100 * (second_half / first_half - 1):+.4f} %")
+    return mean_frequency(edges, start, stop, least)
+
+
 def worst(values, key=abs):
     """The value with the largest key, keeping its sign."""
     values = list(values)
@@ -75,20 +90,46 @@ def pulses(clock_rise, clock_fall, after, whole=0.8):
     return widths, int(sum(width < whole * typical or not np.isfinite(width) for width in widths)), typical
 
 
-def wake(table, vdd, settle=1e-3, whole=0.8):
+def cycle_settling(edges, start, final, band, smooth=8):
+    """Time from start until the frequency, averaged over smooth cycles, last leaves a band around final.
+
+    Each average is dated at the end of its cycles, so the figure is never early.
+    """
+    later = edges[edges > start]
+    if len(later) < 2 * smooth:
+        raise MeasureError(f"{len(later)} edges after {start:g} s, too few to see the loop settle")
+    averaged = smooth / (later[smooth:] - later[:-smooth])
+    outside = np.flatnonzero(np.abs(averaged / final - 1) > band)
+    if not len(outside):
+        return later[smooth] - start
+    if outside[-1] == len(averaged) - 1:
+        raise MeasureError("the frequency is still outside the settling band at the end of the record")
+    return later[smooth + outside[-1] + 1] - start
+
+
+def wake(table, vdd, settle=1e-3, whole=0.8, band=5e-4, lead=0.3e-3):
     """Figures of one wake-up: EN rises, the loop runs, then EN falls."""
     time, half = table["time"], vdd / 2
     enable_on = first(crossings(time, table["v(en)"], half, True), what="rising EN")
     enable_off = first(crossings(time, table["v(en)"], half, False), enable_on, "falling EN")
     clock_rise = crossings(time, table["v(clk)"], half, True)
     clock_fall = crossings(time, table["v(clk)"], half, False)
+    loop_rise = crossings(time, table["v(xdut.ckv)"], half, True)
     ready = first(crossings(time, table["v(ready)"], half, True), enable_on, "rising READY")
+    preset_end = first(crossings(time, table["v(xdut.pre)"], half, False), enable_on, "falling PRE")
 
-    settled = mean_frequency(clock_rise, enable_off - settle, enable_off)
+    settled = settled_frequency(loop_rise, enable_off - settle, enable_off)
     running = clock_rise[(clock_rise > ready) & (clock_rise < enable_off)]
     if len(running) < 2:
         raise MeasureError("fewer than two CLK cycles after READY")
     errors = [100 * (1 / period / settled - 1) for period in np.diff(running)]
+    leading = loop_rise[(loop_rise > ready - lead) & (loop_rise < ready)]
+    if len(leading) < 2:
+        raise MeasureError("fewer than two CKV cycles in the margin ahead of READY")
+    lead_errors = [100 * (1 / period / settled - 1) for period in np.diff(leading)]
+    passed = np.sum((loop_rise > ready) & (loop_rise < enable_off))
+    delivered = np.sum((clock_rise > ready) & (clock_rise < enable_off + 1e-6))
+    preset = mean_frequency(loop_rise, preset_end - 4.5 / settled, preset_end, 3)
 
     widths, cut, _ = pulses(clock_rise, clock_fall, enable_on, whole)
 
@@ -103,9 +144,32 @@ def wake(table, vdd, settle=1e-3, whole=0.8):
         "t_ready_ms": (ready - enable_on) * 1e3,
         "early_edges": int(np.sum(clock_rise < ready)),
         "ready_err_pct": abs(worst(errors)),
+        "lead_err_pct": abs(worst(lead_errors)),
+        "dropped_pulses": int(passed - delivered),
         "runt_pulses": int(cut),
         "swing_pct": 100 * (min(highs) - max(lows)) / vdd,
         "i_active_na": current * 1e9,
+        "preset_err_pct": 100 * (preset / settled - 1),
+        "t_preset_ms": (preset_end - enable_on) * 1e3,
+        "settle_ms": cycle_settling(loop_rise, preset_end, settled, band) * 1e3,
+    }
+
+
+def ramp(table, vdd, floor=1.62):
+    """Figures of a power-up: READY and CLK against the later of VDD reaching its floor and EN rising."""
+    time, half = table["time"], vdd / 2
+    supplied = first(crossings(time, table["v(vdda)"], min(floor, 0.999 * vdd), True), what="VDD reaching its floor")
+    enable_on = first(crossings(time, table["v(en)"], half, True), what="rising EN")
+    start = max(supplied, enable_on)
+    ready_rise = crossings(time, table["v(ready)"], half, True)
+    ready = first(ready_rise, what="rising READY")
+    clock_rise = crossings(time, table["v(clk)"], half, True)
+    reset = first(crossings(time, table["v(xdut.por)"], half, False), what="power-on reset release")
+    return {
+        "t_ready_ms": (ready - start) * 1e3,
+        "early_edges": int(np.sum(clock_rise < ready)),
+        "ready_rises": len(ready_rise),
+        "t_reset_us": reset * 1e6,
     }
 
 
@@ -163,16 +227,18 @@ def stop(table, vdd, whole=0.8):
     }
 
 
-def step_overshoot(edges, step_at, settle=0.3e-3, smooth=4):
+def step_overshoot(edges, step_at, settle=0.3e-3, smooth=4, still=0.1):
     """Overshoot of the cycle frequency after a step at step_at, in % of the step.
 
     The levels are the mean frequencies over settle before the step and over settle at the end,
     and the cycle frequencies are averaged over smooth cycles to take out the sampling ripple.
+    A loop that still moves before the step by more than a share (still) of the step fails.
     """
     before = mean_frequency(edges, step_at - settle, step_at)
     after = mean_frequency(edges, edges[-1] - settle, edges[-1])
     if before == after:
         raise MeasureError("the step did not move the frequency")
+    settled_frequency(edges, step_at - settle, step_at, tolerance=still * abs(after / before - 1), least=4)
     later = edges[edges > step_at]
     if len(later) < smooth + 2:
         raise MeasureError("too few cycles after the step")

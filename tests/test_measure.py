@@ -78,33 +78,66 @@ def test_box_method_refuses_one_temperature():
         measure.box_tc_ppm([27, 27], [F0, F0])
 
 
-def wake_table(early=False, runt=True):
+def clock_from(time, frequency):
+    """A 0/VDD square wave whose instantaneous frequency is given at every point."""
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    return np.where(phase % 1.0 < 0.5, VDD, 0.0), phase
+
+
+PRESET_END = 0.5e-3
+PRESET_ERROR = 0.1
+SETTLE_TAU = 100e-6
+
+
+def wake_table(early=False, runt=True, drop=False):
+    """A wake-up whose loop starts 10 % high at the preset's release and settles with a 100 us time constant."""
     time = grid(3.2e-3, 10e-9)
-    enable_on, ready = 20e-6, 2.0e-3
-    enable_off = ready + 5e-6 + 32.25 / F0
+    enable_on = 20e-6
+    later = np.clip(time - PRESET_END, 0, None)
+    frequency = F0 * (1 + PRESET_ERROR * np.exp(-later / SETTLE_TAU))
+    loop, phase = clock_from(time, frequency)
+    loop[time < enable_on + 30e-6] = 0.0
+
+    # READY rises 5 us into a low phase, and EN falls a quarter period into a high phase
+    low_starts = np.interp(np.arange(np.ceil(phase[time < 2.0e-3][-1]), 200) + 0.5, phase, time)
+    ready = low_starts[0] + 5e-6
+    enable_off = np.interp(np.ceil(np.interp(ready + 10 / F0, time, phase)), phase, time) + 0.25 / F0
     en = np.where((time > enable_on) & (time < enable_off), VDD, 0.0)
-    ckv = square(time, F0, ready + 5e-6)
-    # EN falls 5 us into a high phase, so a gate that cuts at once leaves a runt
-    last = ready + 5e-6 + np.floor((enable_off - ready - 5e-6) * F0) / F0
-    clock = ckv.copy()
+    clock = np.where(time > ready, loop, 0.0)
+    last = np.interp(np.floor(np.interp(enable_off, time, phase)), phase, time)
     clock[time > (enable_off if runt else last + 0.5 / F0)] = 0.0
     if early:
         clock[(time > 1.0e-3) & (time < 1.0e-3 + 0.5 / F0)] = VDD
+    if drop:
+        missing = np.interp(np.ceil(np.interp(ready + 4 / F0, time, phase)) + np.array([0.0, 0.5]), phase, time)
+        clock[(time > missing[0] - 1e-9) & (time < missing[1] + 1e-9)] = 0.0
     table = {"time": time, "v(en)": en, "v(clk)": clock, "v(ready)": np.where((time > ready) & (time < enable_off), VDD, 0.0),
-             "i(vdda)": np.full_like(time, -200e-9)}
+             "i(vdda)": np.full_like(time, -200e-9), "v(xdut.ckv)": loop,
+             "v(xdut.pre)": np.where((time > enable_on) & (time < PRESET_END), VDD, 0.0)}
     return table, enable_off, last
 
 
 def test_wake_figures_known_answers():
     table, enable_off, last = wake_table(runt=False)
     figures = measure.wake(table, VDD)
-    assert figures["f_khz"] == pytest.approx(F0 / 1e3, rel=1e-4)
-    assert figures["t_ready_ms"] == pytest.approx(1.98, abs=1e-3)
+    assert figures["f_khz"] == pytest.approx(F0 / 1e3, rel=1e-5)
     assert figures["early_edges"] == 0
     assert figures["runt_pulses"] == 0
+    assert figures["dropped_pulses"] == 0
     assert figures["ready_err_pct"] < 0.05
+    assert figures["lead_err_pct"] < 0.05
     assert figures["swing_pct"] == pytest.approx(100, abs=0.5)
     assert figures["i_active_na"] == pytest.approx(200, rel=1e-6)
+    assert figures["t_preset_ms"] == pytest.approx(0.48, abs=1e-3)
+    assert figures["preset_err_pct"] == pytest.approx(100 * PRESET_ERROR, rel=0.02)
+
+
+def test_wake_settling_known_answer():
+    # The instantaneous frequency enters 0.05 % after ln(200) time constants. An average
+    # over eight cycles, dated at its end, enters four to five and a half cycles later.
+    settle = measure.wake(wake_table(runt=False)[0], VDD)["settle_ms"] * 1e-3
+    entry = SETTLE_TAU * np.log(PRESET_ERROR / 5e-4)
+    assert entry + 4 / F0 <= settle <= entry + 5.5 / F0
 
 
 def test_wake_counts_an_early_edge_and_a_runt():
@@ -114,11 +147,92 @@ def test_wake_counts_an_early_edge_and_a_runt():
     assert figures["runt_pulses"] == 1
 
 
+def test_wake_lead_error_known_answer():
+    # A margin that reaches back to 0.3 ms after the preset's release holds a first cycle
+    # near 10 % * exp(-3) high, less by up to a cycle and a half of decay
+    table, _, _ = wake_table(runt=False)
+    ready = measure.first(measure.crossings(table["time"], table["v(ready)"], VDD / 2, True))
+    figures = measure.wake(table, VDD, lead=ready - PRESET_END - 0.3e-3)
+    highest = 100 * PRESET_ERROR * np.exp(-0.3e-3 / SETTLE_TAU)
+    assert highest * np.exp(-1.5 / F0 / SETTLE_TAU) <= figures["lead_err_pct"] <= highest
+
+
+def test_wake_counts_a_dropped_pulse():
+    table, _, _ = wake_table(runt=False, drop=True)
+    assert measure.wake(table, VDD)["dropped_pulses"] == 1
+
+
 def test_wake_without_ready_fails():
     table, _, _ = wake_table()
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(measure.MeasureError):
         measure.wake(table, VDD)
+
+
+def test_wake_still_moving_fails():
+    table, _, _ = wake_table(runt=False)
+    time = table["time"]
+    drifting = F0 * (1 + 2e-3 * time / time[-1])
+    table["v(xdut.ckv)"], _ = clock_from(time, drifting)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(table, VDD)
+
+
+def ringing_edges(amplitude, period=0.4e-3, stop=3e-3):
+    time = np.arange(0, stop, 50e-9)
+    frequency = F0 * (1 + amplitude * np.exp(-time / 2e-3) * np.sin(2 * np.pi * time / period))
+    phase = np.cumsum(frequency) * 50e-9
+    return np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("amplitude", [5e-3, -5e-3])
+def test_settled_frequency_refuses_a_ringing_window_in_either_direction(amplitude):
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(ringing_edges(amplitude), 2.5e-3, 3e-3)
+
+
+def test_settled_frequency_of_a_steady_clock():
+    edges = np.arange(0, 3e-3, 1 / F0) + 3e-6
+    assert measure.settled_frequency(edges, 2e-3, 3e-3) == pytest.approx(F0, rel=1e-9)
+
+
+def test_settled_frequency_tolerance_is_a_share_not_a_percent():
+    # Halves 0.03 % apart fail at the default 2e-4 and pass at 5e-4
+    steady = np.arange(0, 2.5e-3, 1 / F0)
+    edges = np.concatenate([steady, steady[-1] + np.arange(1, 17) / (F0 * 1.0003)])
+    start, stop = steady[-1] - 16 / F0 - 1e-9, edges[-1] + 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(edges, start, stop)
+    assert measure.settled_frequency(edges, start, stop, tolerance=5e-4) == pytest.approx(F0 * 1.00015, rel=2e-5)
+
+
+def ramp_table(enable_at, early=False):
+    time = grid(3.3e-3, 20e-9)
+    supply = np.clip(time / 100e-6, 0, 1) * VDD
+    ready = 2.5e-3
+    clock = np.where(time > ready, square(time, F0, ready + 5e-6), 0.0)
+    if early:
+        clock[(time > 1.0e-3) & (time < 1.0e-3 + 0.5 / F0)] = VDD
+    return {"time": time, "v(vdda)": supply, "v(en)": np.where(time > enable_at, supply, 0.0), "v(clk)": clock,
+            "v(ready)": np.where(time > ready, VDD, 0.0), "v(xdut.por)": np.where(time < 80e-6, supply, 0.0)}
+
+
+@pytest.mark.parametrize("enable_at, start", [(0.0, 90e-6), (200e-6, 200e-6)])
+def test_ramp_counts_from_the_later_of_supply_and_enable(enable_at, start):
+    # VDD passes 1.62 V at 90 % of its 100 us ramp to 1.8 V
+    figures = measure.ramp(ramp_table(enable_at), VDD)
+    assert figures["t_ready_ms"] == pytest.approx((2.5e-3 - start) * 1e3, abs=1e-4)
+    assert figures["early_edges"] == 0
+    assert figures["ready_rises"] == 1
+    assert figures["t_reset_us"] == pytest.approx(80, abs=0.05)
+
+
+def test_ramp_counts_an_early_edge_and_refuses_no_ready():
+    assert measure.ramp(ramp_table(0.0, early=True), VDD)["early_edges"] == 1
+    table = ramp_table(0.0)
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp(table, VDD)
 
 
 def test_reader_refuses_garbled_and_missing(tmp_path):
@@ -161,6 +275,16 @@ def test_overshoot_known_answer_both_directions(step):
 def test_overdamped_step_has_no_overshoot():
     edges = second_order_edges(1.5e-3, -0.0068, 0.99, 1500)
     assert measure.step_overshoot(edges, 1.5e-3) < 1.0
+
+
+def test_step_on_a_moving_loop_fails():
+    # A 0.68 % step taken while the loop still climbs by 1 % a millisecond
+    time = np.arange(0, 3e-3, 50e-9)
+    frequency = F0 * (1 + np.where(time < 1.5e-3, 10.0 * (time - 1.5e-3), 0.0068))
+    phase = np.cumsum(frequency) * 50e-9
+    edges = np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot(edges, 1.5e-3)
 
 
 def test_step_that_moves_nothing_fails():
