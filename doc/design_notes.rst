@@ -61,6 +61,48 @@ Figures are from schematic simulations of the block's own bench at the corner na
    delay and the phases overlapped by 0.3 to 0.8 us. Each stage now has a MIM load, and the
    stage ahead of P2 has twice the load of the others, so P2 waits two stage delays after P1.
    The narrowest non-overlap is then 344 ns, at the fast corner (nocbench).
+6. Under the core's loads the starved last stages left PS a runt of 48 % of VDD at tt (the
+   loaded nocbench below, run on the first noc), which the unloaded bench with an ideal 2 nA bias
+   never showed. The bench now takes IBNOC from bmref and loads the noc with the scbank at code 28 and
+   the core's wire estimates. The noc was rebuilt around three timer nodes, PSTIME, HOLD1 and
+   HOLD2, which fall at their IB limits until a sensor turns on a bypass and snaps them to
+   ground. Every line is driven by an unstarved gate whose inputs switch in about a nanosecond,
+   and P1, P2 and PS now peak at 100 to 101 % of VDD at tt, slow and fast (nocbench).
+7. Limits drawn as one device of several 0.42 um fingers (W = 3.36 um with nf = 8, and wider)
+   fell into a wide-device bin of nfet_01v8 whose parameters fail ngspice's model check
+   (Dsub < 0, Pclm <= 0). Sign-off runs with that check off, so they simulated without a word.
+   Every limit is now the 0.42/1 unit repeated with mult, as in bmref.
+8. With the input switch between a timer node and its limit, the node shared charge with the
+   limit's source whenever the switch closed, and dropped by up to 0.2 V at once. In a stage
+   meant to delay P1's fall after PS, that drop alone tripped the sensor and P1 fell 2 ns after
+   PS. The limit now sits next to the node, with the switch below it.
+9. A 12-unit limit, tried for that same delay, pulled IB down by 50 mV whenever it switched and
+   stretched the delay to 0.7 us (tt). Even with small limits, taking the capacitor off IB moved
+   the hold delays by 20 to 26 % (tt), since every limit kicks the rail through its gate-drain
+   capacitance as its node snaps. IB now carries a 7 x 7 um MIM of about 100 fF, and no limit has
+   more than three units.
+10. In the first timers the sensor PMOS was as long as the logic PMOS gated by the node
+    (0.42/0.35), so a node ramped 0.7 V below VDD before its sensor tripped, and the supply
+    current rose to 36 nA during each ramp (tt). The sensor is now 0.42/0.25 and every PMOS gated
+    by a timer node is 0.42/0.5, which at 2 nA turns on 0.12 to 0.22 V later over the three
+    corners (DC runs of single devices).
+11. A plain gate from PSB to P1 put P1's fall 0.02 to 1.1 ns after that of PS, within one time
+    step of the run, so the window figure was interpolation. A MOS resistor of four 0.42/20
+    devices in P1's pull-down charged its own channel every cycle, which raised the noc to 18 nA,
+    and pushed P1 to 119 % of VDD. P1 now falls through 2.8 MOhm of xhigh_po, so it opens 32 to
+    40 ns after PS at the three corners and at the crossings (nocbench). The bench also sets
+    trtol = 1, which took the steps across the edges from 2 ns to under 1 ns.
+12. With RUN rising before IB existed, every sensor stayed as parking had left it, its bypass on,
+    and the first fall of P2 let HOLD2 fall at once, so P1 rose 1.7 ns after P2 fell (tt, first
+    cycle). A sensor could only be cleared through its IB limit. It is now cleared by the signal
+    that drives its node high (P1, P2, or CK with RUN).
+13. That clear, taken straight to ground, fought the sensor PMOS for a gate delay every cycle and
+    cost 1 nA at tt. It now acts through the sensor's own pull-down switch, which conducts only
+    once the node is high, and the noc draws 8.3 nA at tt (nocbench).
+14. PS lasts 0.26 us at fast and 0.63 us at slow (0.44 us at tt, nocbench), against the 0.3 to
+    0.5 us aimed at. The PMOS threshold at which a timer trips and IBNOC move the same way over
+    corners, by 2.4 times between fast and slow, so no sizing holds both ends. The window row,
+    which sets what is sampled, holds at every corner, and the width is left as it is.
 
 4. Sequencer
 ============
