@@ -26,7 +26,10 @@ cw_vhold  VHOLD VSS  20f
 cw_vctrl  VCTRL VSS  30f
 cw_ckv    CKV   VSS  20f
 cw_p1     P1    VSS  10f
+cw_p1b    P1B   VSS  10f
 cw_p2     P2    VSS  10f
+cw_p2b    P2B   VSS  10f
 cw_ps     PS    VSS  10f
+cw_psb    PSB   VSS  10f
 
 .ends illwake_core
