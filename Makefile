@@ -2,19 +2,24 @@
 # Makefile    builds, loop run and tests of illwake
 # ------------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-CELLS    := bmref rref scbank ota vco noc
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS  := $(wildcard signoff/*.toml)
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
+CELLS      := bmref rref scbank ota vco noc
+DRAWN      := rref
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
+PICTURES   := $(DRAWN:%=doc/layout_%.png)
+CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists seq loop test pytest signoff duty-skew clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew clean
 
 all: loop
 
 # ------------------------------------------------------------------------------
-# Netlists and logic
+# Netlists
 # ------------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
@@ -30,6 +35,27 @@ build/xschem/%.spice: cells/%.sch
 	    -o $(CURDIR)/$(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds tools/render_layout.py
+	$(PYTHON_EXE) tools/render_layout.py $< $@ 400
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
 seq: build/seq/illwake_seq.vvp
 
 build/seq/illwake_seq.vvp: rtl/illwake_seq.sv rtl/illwake_seq_cosim.sv
@@ -40,7 +66,7 @@ build/seq/illwake_seq.vvp: rtl/illwake_seq.sv rtl/illwake_seq_cosim.sv
 # Typical loop
 # ------------------------------------------------------------------------------
 
-loop: netlists seq
+loop: netlists layout seq
 	@mkdir -p build
 	signoff sim signoff/illwake.toml wake --corner tt | tee build/loop.log
 	@grep -o 'f_khz=[^,]*\|i_active_na=[^,]*\|t_ready_ms=[^,]*' build/loop.log | tr '\n' ' '; echo
@@ -54,7 +80,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists seq
+signoff: netlists layout seq
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
