@@ -35,7 +35,7 @@ array set VIA {
     via1  {via1  0.16  metal1 metal2 0.19}
     via2  {via2  0.2   metal2 metal3 0.25}
     via3  {via3  0.2   metal3 metal4 0.25}
-    via4  {via4  0.6   metal4 metal5 0.65}
+    via4  {via4  0.6   metal4 metal5 0.75}
 }
 
 proc via {kind x y} {
@@ -53,16 +53,83 @@ proc stack {x y kinds} {
 }
 
 # MIM plate
-# The capm rectangle has its lower left corner at (x, y). The bottom plate
-# (metal3) surrounds it by 0.2 and reaches `tab` further to the right, where
-# vias to the plate can land clear of the capm.
-proc mim {x y width length {tab 0}} {
+# The capm rectangle has its lower left corner at (x, y) and the bottom plate
+# (metal3) surrounds it by 0.2. The top plate is contacted only in the square
+# of side 0.8 whose lower left corner is (cx, cy): Magic counts metal4 over
+# metal3 as wiring capacitance even where the capm lies between them, so a
+# metal4 sheet over the whole plate would add some 0.2 fF/um2 that is not
+# there. Returns the contact's centre.
+proc mim {x y width length cx cy} {
     set x1 [expr {$x + $width}]
     set y1 [expr {$y + $length}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2 + $tab}] [expr {$y1 + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
     rect mimcap $x $y $x1 $y1
-    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
+    rect mimcapcontact $cx $cy [expr {$cx + 0.8}] [expr {$cy + 0.8}]
+    rect metal4 [expr {$cx - 0.005}] [expr {$cy - 0.005}] [expr {$cx + 0.805}] [expr {$cy + 0.805}]
+    return [list [expr {$cx + 0.4}] [expr {$cy + 0.4}]]
+}
+
+# Capacitor of square plates in one or two columns
+# The plates share one metal3 sheet, which reaches `tab` below them for vias
+# to metal2, and their top plates join on a metal4 strap in the gap right of
+# the first column, which leaves the block at the top. Returns the block's
+# upper right corner and the strap's centre line.
+proc plates {x0 y0 count side columns {tab 0}} {
+    if {$columns > 2} {error "plates: at most two columns"}
+    set rows [expr {($count + $columns - 1) / $columns}]
+    set strap [expr {$x0 + $side + 0.6}]
+    for {set plate 0} {$plate < $count} {incr plate} {
+        set column [expr {$plate % $columns}]
+        set x [expr {$x0 + $column * ($side + 1.2)}]
+        set y [expr {$y0 + ($plate / $columns) * ($side + 1.2)}]
+        set cy [expr {$y + $side / 2.0 - 0.4}]
+        if {$column == 0} {
+            set cx [expr {$x + $side - 1.0}]
+            mim $x $y $side $side $cx $cy
+            rect metal4 $cx $cy [expr {$strap + 0.3}] [expr {$cy + 0.8}]
+        } else {
+            set cx [expr {$x + 0.2}]
+            mim $x $y $side $side $cx $cy
+            rect metal4 [expr {$strap - 0.3}] $cy [expr {$cx + 0.8}] [expr {$cy + 0.8}]
+        }
+    }
+    set x1 [expr {$x0 + $columns * $side + ($columns - 1) * 1.2}]
+    set y1 [expr {$y0 + $rows * $side + ($rows - 1) * 1.2}]
+    rect metal3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2 - $tab}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+    rect metal4 [expr {$strap - 0.3}] [expr {$y0 + $side / 2.0 - 0.4}] [expr {$strap + 0.3}] [expr {$y1 + 1.0}]
+    return [list $x1 $y1 $strap]
+}
+
+# MOS
+# A device with its gate vertical and centred on (x, y), a contact on the
+# left and one on the right, each covered by local interconnect.
+# Returns the x of the left and right contacts.
+proc mos {kind x y width length} {
+    if {$kind eq "n"} {
+        lassign {ndiff ndc} diffusion contact
+    } else {
+        lassign {pdiff pdc} diffusion contact
+    }
+    set half  [expr {$length / 2.0}]
+    set edge  [expr {$half + 0.285}]
+    set y0    [expr {$y - $width / 2.0}]
+    set y1    [expr {$y + $width / 2.0}]
+    rect $diffusion [expr {$x - $edge}] $y0 [expr {$x + $edge}] $y1
+    rect poly [expr {$x - $half}] [expr {$y0 - 0.13}] [expr {$x + $half}] [expr {$y1 + 0.13}]
+    set left  [expr {$x - $half - 0.14}]
+    set right [expr {$x + $half + 0.14}]
+    foreach center [list $left $right] {
+        rect $contact [expr {$center - 0.085}] [expr {$y0 + 0.06}] [expr {$center + 0.085}] [expr {$y1 - 0.06}]
+        rect locali   [expr {$center - 0.085}] [expr {$y0 + 0.06 - 0.08}] [expr {$center + 0.085}] [expr {$y1 - 0.06 + 0.08}]
+    }
+    return [list $left $right]
+}
+
+# Poly contact centred on (x, y), with its poly and local interconnect pads
+proc poly_contact {x y} {
+    rect poly   [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect pc     [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # Substrate ring

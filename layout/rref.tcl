@@ -175,33 +175,27 @@ head_stub $column $last_side $ring_y via1
 # ------------------------------------------------------------------------------
 # C1
 # ------------------------------------------------------------------------------
-# Two by two plates below the ring. The bottom plates share one metal3 sheet
-# that reaches up over the ring, and the top plates join on metal4.
+# Two by two plates below the ring, whose metal3 sheet reaches up over the
+# ring. VREF comes down on metal4 to the top plates' strap.
 
 set c1_columns 2
-set c1_rows    [expr {($c1_count + 1) / 2}]
-set c1_width   [expr {$c1_columns * $c1_side + ($c1_columns - 1) * $c1_gap}]
+set c1_rows    [expr {($c1_count + $c1_columns - 1) / $c1_columns}]
+set c1_width   [expr {$c1_columns * $c1_side + ($c1_columns - 1) * 1.2}]
+set c1_height  [expr {$c1_rows * $c1_side + ($c1_rows - 1) * 1.2}]
 set c1_x0      [expr {([column_x 0] + [column_x [expr {$columns - 1}]] - $c1_width) / 2.0}]
-set c1_y1      [expr {$ring_y0 - 2.0}]
-for {set plate 0} {$plate < $c1_count} {incr plate} {
-    set x [expr {$c1_x0 + ($plate % $c1_columns) * ($c1_side + $c1_gap)}]
-    set y [expr {$c1_y1 - ($plate / $c1_columns + 1) * $c1_side - ($plate / $c1_columns) * $c1_gap}]
-    mim $x $y $c1_side $c1_side
-}
-set c1_y0 [expr {$c1_y1 - $c1_rows * $c1_side - ($c1_rows - 1) * $c1_gap}]
-rect metal3 [expr {$c1_x0 - 0.2}] [expr {$c1_y0 - 0.2}] [expr {$c1_x0 + $c1_width + 0.2}] [expr {$ring_y0 + $ring_width}]
-rect metal4 [expr {$c1_x0 + 0.2}] [expr {$c1_y0 + 0.2}] [expr {$c1_x0 + $c1_width - 0.2}] [expr {$c1_y1 - 0.2}]
-for {set x [expr {$c1_x0 + 1.0}]} {$x < $c1_x0 + $c1_width - 1.0} {set x [expr {$x + 3.0}]} {
+set c1_y0      [expr {$ring_y0 - 3.0 - $c1_height}]
+lassign [plates $c1_x0 $c1_y0 $c1_count $c1_side $c1_columns] c1_x1 c1_y1 strap
+rect metal3 [expr {$c1_x0 - 0.2}] $c1_y1 [expr {$c1_x1 + 0.2}] [expr {$ring_y0 + $ring_width}]
+for {set x [expr {$c1_x0 + 1.0}]} {$x < $c1_x1 - 1.0} {set x [expr {$x + 3.0}]} {
     stack $x [expr {$ring_y0 + $ring_width / 2.0}] {via1 via2}
 }
 
-# VREF from the first segment down to the C1 top plates on metal4
 set column [lindex $chain 0]
 set x [column_x $column]
 set y [head_via $column -1]
 stack $x $y {via1 via2 via3}
-rect metal4 [expr {$x - 0.4}] [expr {$c1_y1 - 2.0}] [expr {$x + 0.4}] [expr {$y + 0.25}]
-rect metal4 [expr {$x - 0.4}] [expr {$c1_y1 - 2.0}] [expr {$c1_x0 + 2.0}] [expr {$c1_y1 - 1.0}]
+rect metal4 [expr {$x - 0.4}] [expr {$c1_y1 + 0.4}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+rect metal4 [expr {$x - 0.4}] [expr {$c1_y1 + 0.4}] [expr {$strap + 0.3}] [expr {$c1_y1 + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Ports

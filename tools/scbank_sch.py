@@ -98,12 +98,12 @@ def schematic():
     lines += cap(f"XCF[{FIXED_PLATES - 1}:0]", 300, 760, PLATE_SIDE, PLATE_SIDE, "SW", "VSS")
 
     # Trim units
-    lines.append(text(f"unit j = C_fix*{GROWTH}*(1+{GROWTH})^j at the plate length, bottom plate switched so an "
-                      "open unit adds only its switch junction", 200, 880))
+    lines.append(text(f"unit j = C_fix*{GROWTH}*(1+{GROWTH})^j at the plate length, top plate switched, since the "
+                      "metal3 bottom plate has some 1.3 fF to substrate that an open unit would add", 200, 880))
     lines.append(text("unit switches W=0.42: 0.5 ns against 50 fF, least junction", 200, 900))
     for unit, width in enumerate(widths):
         x, y = 300 + (unit % 16) * 200, 1000 + (unit // 16) * 200
-        lines += cap(f"XCU{unit}", x, y, f"{width:.3f}", PLATE_SIDE, "SW", f"B{unit}")
+        lines += cap(f"XCU{unit}", x, y, f"{width:.3f}", PLATE_SIDE, f"B{unit}", "SW")
         lines += nfet(f"MU{unit}", x + 80, y + 90, 0.42, 0.15, f"B{unit}", f"T{unit}", "VSS")
     return "\n".join(lines) + "\n"
 
