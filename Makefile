@@ -6,7 +6,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CELLS      := bmref rref scbank ota vco noc
-DRAWN      := rref scbank
+DRAWN      := rref scbank ota
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)

@@ -312,16 +312,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2000 0 0 {name=XCO[2:0] model=cap_mim_m3_1
 C {lab_pin.sym} 100 1970 0 1 {name=l137 lab=OUT}
 C {lab_pin.sym} 100 2030 0 1 {name=l138 lab=VSS}
 T {C_out 3 x 3.5 pF: gm/C near 770 1/s, more C slows the preset} 40 2060 0 0 0.3 0.3 {}
-T {wire load estimate} 500 1940 0 0 0.3 0.3 {}
-C {capa.sym} 600 2000 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 1970 0 1 {name=l139 lab=fold1}
-C {lab_pin.sym} 600 2030 0 1 {name=l140 lab=VSS}
-C {capa.sym} 900 2000 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1970 0 1 {name=l141 lab=fold2}
-C {lab_pin.sym} 900 2030 0 1 {name=l142 lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 1970 0 1 {name=l143 lab=mirror}
-C {lab_pin.sym} 1200 2030 0 1 {name=l144 lab=VSS}
-C {capa.sym} 1500 2000 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 1970 0 1 {name=l145 lab=OUT}
-C {lab_pin.sym} 1500 2030 0 1 {name=l146 lab=VSS}

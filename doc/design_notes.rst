@@ -132,3 +132,69 @@ Figures are from schematic simulations of the block's own bench at the corner na
    charge spike read 5.29 pF for the bank at code 28 at tt, against 5.67 pF from its AC bench
    (schematic, both). The
    branch bench now leaves VSC on C2, fed by ISC, and reads the held sample instead.
+
+8. Layout
+=========
+
+The core's three analog cells are drawn by the Magic Tcl scripts in layout/ (``make layout``
+writes build/layout/CELL.gds). rref holds 61 high_po and 2 xhigh_po segments of 1.41 um at
+one pitch, the two xhigh_po segments at columns 15 and 47 of the 63 so that their centroid
+is the array's, with two dummy segments at each end, a substrate ring and C1 below. scbank
+holds C_fix and the 63 units in a 14 x 14 core less three cells at each corner, ringed by
+dummy plates. The units sit in point-symmetric pairs, so every even code is centred, and each
+unit's switch sits in the wiring band above its plate. The ota has its input pair and fold
+mirror in ABBA rows with dummies of L = 1 um, and C_out in a row of plates below. Each cell is
+signed off by ``signoff run signoff/CELL.toml`` on its extracted netlist.
+
+The cells measure as below (``signoff run``, figure CELL.area_um2).
+
+====== ========== ========= ====== =======================================================
+cell   area (um2) DRC       LVS    row (extracted, tt / slow / fast)
+====== ========== ========= ====== =======================================================
+rref   50 253     clean     match  R_high/R_xhigh at 27 C: 4.813 / 4.728 / 4.865
+scbank 33 194     clean     match  largest step: 0.649 / 0.646 / 0.650 %
+ota    15 431     clean     match  offset: -0.400 / -0.270 / -0.381 mV
+core   98 878
+====== ========== ========= ====== =======================================================
+
+1. The rref schematic's 20 high_po segments of 914.8 um could not interleave with the two
+   xhigh_po segments of 297.5 um. They are now 61 segments of 299.935 um, the same length
+   and width in all. R at tt moved from 5.0956 to 5.1070 MOhm (+0.22 %) and the ratio from
+   4.800 to 4.813, from the added heads (``signoff sim signoff/rref.toml rrefbench --corner
+   tt --schematic``, before and after).
+2. Magic counts metal4 over metal3 as wiring capacitance even inside a MIM's capm, where the
+   top plate shields them. With metal4 over every top plate, the extracted bank read 6.45 pF
+   at code 28 against 5.86 pF on the schematic, with 458 fF from SW to VSS and 4.4 fF added
+   to each unit, and C1 gained 446 fF. Each top plate is now contacted on a 0.8 um square
+   only and no metal runs over a capm, so C1 gains 24 fF.
+3. A unit switched on its bottom plate, as the schematic had it, adds the metal3 plate's
+   substrate capacitance when open: 1.6 fF in an extraction of one unit cell, against the
+   0.3 fF budget. The units are now switched on their top plates (tools/scbank_sch.py swaps
+   their terminals), and an open unit adds 0.66 fF, to VSS and its held trim line. The bottom
+   plates then load SW, which with the SW wiring carries 248 fF to VSS against the 50 fF
+   budget. The bank's reach above code 28 is 19.27 % at tt, 18.94 % at slow and 19.49 % at
+   fast, and below it 20.07, 19.93 and 20.16 %, against 20.55 % and 20.92 % on the schematic
+   at tt (``signoff sim signoff/scbank.toml scbankbench``, extracted).
+4. Metal3 must keep 1.34 um from any capm it does not surround (capm.11), so a unit's top
+   plate reaches its switch through a metal3 pad in the middle of a 3.3 um band.
+5. VHOLD was shorted to VSS once C2 moved next to the hold capacitor, since the VHOLD pad
+   touched C2's bottom plate. The pad now points away from C2, which sits 2.5 um off.
+6. In the ota the tail net was shorted to VDD: one finger list gave five contacts to two
+   gates. The script now stops on any such list.
+7. With MP2 drawn in fingers of 5.9 um and MP3 and MP4 in fingers of 4 um, the extracted
+   ota's offset was -0.78 mV against -0.25 mV on the schematic at tt. The kit's models are
+   binned by W at 1, 3, 5 and 7 um, and the off preset buffer's leakage into OUT changed.
+   Every finger now stays in its device's bin except the fold mirror's ABBA fingers of 4.25
+   um, which move the offset by 0.005 mV. The rest, 0.15 mV, comes from MP3 and MP4 as two
+   fingers of 8 um (``signoff sim signoff/ota.toml otablock --corner tt``, with and without
+   ``--schematic``).
+8. The ota's phase lag beyond 90 degrees at 2.185 kHz is 29.1, 28.9 and 30.4 degrees at tt,
+   slow and fast on the extracted netlist, against 22.3, 21.7 and 24.6 degrees on the
+   schematic (otablock). The fold and mirror nodes carry 16, 11 and 28 fF of wiring against the 5 fF
+   estimates. In otabench at tt the phase margin moved from 60.95 to 59.08 degrees
+   (``signoff sim signoff/illwake.toml otabench --corner tt``).
+9. The first otablock loaded OUT with a diode-connected device, so OUT never reached the
+   replica node. The load is now the VCO control device's gate.
+10. The three cells first came to 100 683 um2. Merging two of the ota's NMOS rows, moving the
+    preset buffer into a PMOS row and narrowing scbank's trim channels brought them to
+    98 878 um2.

@@ -69,35 +69,42 @@ proc mim {x y width length cx cy} {
     return [list [expr {$cx + 0.4}] [expr {$cy + 0.4}]]
 }
 
-# Capacitor of square plates in one or two columns
+# Capacitor of square plates
 # The plates share one metal3 sheet, which reaches `tab` below them for vias
-# to metal2, and their top plates join on a metal4 strap in the gap right of
-# the first column, which leaves the block at the top. Returns the block's
-# upper right corner and the strap's centre line.
+# to metal2. Top plates are contacted next to the gap between columns 0 and 1
+# (2 and 3, and so on) and join on a metal4 strap in that gap; a last odd
+# column has its strap on its right. The straps leave the block at the top and
+# meet on a metal4 bar there. Returns the block's upper right corner and the
+# first strap's centre line.
 proc plates {x0 y0 count side columns {tab 0}} {
-    if {$columns > 2} {error "plates: at most two columns"}
     set rows [expr {($count + $columns - 1) / $columns}]
-    set strap [expr {$x0 + $side + 0.6}]
+    set straps {}
     for {set plate 0} {$plate < $count} {incr plate} {
         set column [expr {$plate % $columns}]
         set x [expr {$x0 + $column * ($side + 1.2)}]
         set y [expr {$y0 + ($plate / $columns) * ($side + 1.2)}]
         set cy [expr {$y + $side / 2.0 - 0.4}]
-        if {$column == 0} {
+        if {$column % 2 == 0} {
+            set strap [expr {$x + $side + 0.6}]
             set cx [expr {$x + $side - 1.0}]
             mim $x $y $side $side $cx $cy
             rect metal4 $cx $cy [expr {$strap + 0.3}] [expr {$cy + 0.8}]
         } else {
+            set strap [expr {$x - 0.6}]
             set cx [expr {$x + 0.2}]
             mim $x $y $side $side $cx $cy
             rect metal4 [expr {$strap - 0.3}] $cy [expr {$cx + 0.8}] [expr {$cy + 0.8}]
         }
+        if {$strap ni $straps} {lappend straps $strap}
     }
     set x1 [expr {$x0 + $columns * $side + ($columns - 1) * 1.2}]
     set y1 [expr {$y0 + $rows * $side + ($rows - 1) * 1.2}]
     rect metal3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2 - $tab}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    rect metal4 [expr {$strap - 0.3}] [expr {$y0 + $side / 2.0 - 0.4}] [expr {$strap + 0.3}] [expr {$y1 + 1.0}]
-    return [list $x1 $y1 $strap]
+    foreach strap $straps {
+        rect metal4 [expr {$strap - 0.3}] [expr {$y0 + $side / 2.0 - 0.4}] [expr {$strap + 0.3}] [expr {$y1 + 1.0}]
+    }
+    rect metal4 [expr {[lindex $straps 0] - 0.3}] [expr {$y1 + 0.4}] [expr {[lindex $straps end] + 0.3}] [expr {$y1 + 1.0}]
+    return [list $x1 $y1 [lindex $straps 0]]
 }
 
 # MOS

@@ -37,7 +37,7 @@ set pitch          7.1
 set band           3.3
 set pitch_y        [expr {$band + $plate_side}]
 set track_y        {0.9 1.26 1.62}
-set channel        6.0
+set channel        3.5
 
 cellname rename (UNNAMED) scbank
 load scbank
@@ -259,7 +259,7 @@ rect metal4 [expr {$sw_spine - 0.3}] [expr {$pitch_y + 2.3}] [expr {$sw_spine + 
 set row_y   [expr {$array_height - 10.0}]
 set top_y   [expr {$array_height + 2.0}]
 set tap_y   [expr {$row_y - 2.3}]
-set x0      [expr {$array_width + $channel + 4.5}]
+set x0      [expr {$array_width + $channel + 3.0}]
 set x1      [expr {$x0 + 4.0 * 3 + 2.0}]
 rect psd    [expr {$x0 - 2.0}] [expr {$tap_y - 0.2}] $x1 [expr {$tap_y + 0.2}]
 rect psc    [expr {$x0 - 1.9}] [expr {$tap_y - 0.085}] [expr {$x1 - 0.1}] [expr {$tap_y + 0.085}]
@@ -319,17 +319,17 @@ proc sheet_to_bus {x0 x1 y} {
 set hold_x0 [expr {$x0 - 0.5}]
 lassign [plates $hold_x0 2.0 $hold_count $hold_side 1 1.5] hold_x1 hold_y1 hold_strap
 sheet_to_bus $hold_x0 $hold_x1 0.8
-set c2_x0 [expr {max($hold_x1, $x1) + 6.0}]
+set c2_x0 [expr {max($hold_x1 + 2.5, $x1 + 2.0)}]
 lassign [plates $c2_x0 2.0 $c2_count $c2_side 2 1.5] c2_x1 c2_y1 c2_strap
 sheet_to_bus $c2_x0 $c2_x1 0.8
 
 rect metal2 [expr {$spine_left - 0.4}] -1.4 [expr {$c2_x1 - 0.5}] -0.6
 
-proc strap_down {x y} {
+proc strap_down {x y side} {
     rect metal4 [expr {$x - 0.3}] [expr {$y - 1.0}] [expr {$x + 0.3}] [expr {$y + 0.5}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 1.25}] [expr {$y + 0.25}]
+    rect metal3 [expr {min($x, $x + $side) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $x + $side) + 0.25}] [expr {$y + 0.25}]
     via via3 $x $y
-    via via2 [expr {$x + 1.0}] $y
+    via via2 [expr {$x + $side}] $y
 }
 
 # VSC: MP1 and MS sources to the C2 top plates
@@ -340,17 +340,18 @@ drop $vsc_node $row_y [expr {$row_y - 1.0}]
 rect metal2 [expr {$vsc_node - 0.15}] [expr {$row_y - 1.15}] [expr {$vsc_x + 0.15}] [expr {$row_y - 0.85}]
 rect metal2 [expr {$vsc_x - 0.15}] [expr {$row_y - 1.15}] [expr {$vsc_x + 0.15}] [expr {$vsc_y + 0.15}]
 rect metal2 [expr {$vsc_x - 0.15}] [expr {$vsc_y - 0.15}] [expr {$c2_strap + 1.0}] [expr {$vsc_y + 0.15}]
-strap_down $c2_strap $vsc_y
+strap_down $c2_strap $vsc_y 1.0
 pin VSC metal2 [expr {$vsc_x - 0.15}] [expr {$vsc_y - 0.15}] [expr {$vsc_x + 0.85}] [expr {$vsc_y + 0.15}]
 
 # VHOLD: MS drain and MSD to the hold top plates
 set vhold_node [expr {($ms_drain + $msd_left) / 2.0}]
 set vhold_y    [expr {$hold_y1 + 2.0}]
 drop $vhold_node $row_y [expr {$row_y - 1.5}]
-rect metal2 [expr {$vhold_node - 0.15}] [expr {$row_y - 1.65}] [expr {$hold_strap + 1.15}] [expr {$row_y - 1.35}]
-rect metal2 [expr {$hold_strap + 0.85}] $vhold_y [expr {$hold_strap + 1.15}] [expr {$row_y - 1.35}]
-strap_down $hold_strap $vhold_y
-pin VHOLD metal2 [expr {$hold_strap + 0.85}] [expr {$vhold_y + 1.0}] [expr {$hold_strap + 1.15}] [expr {$vhold_y + 2.0}]
+set vhold_x    [expr {$hold_strap - 1.0}]
+rect metal2 [expr {$vhold_node - 0.15}] [expr {$row_y - 1.65}] [expr {$vhold_x + 0.15}] [expr {$row_y - 1.35}]
+rect metal2 [expr {$vhold_x - 0.15}] $vhold_y [expr {$vhold_x + 0.15}] [expr {$row_y - 1.35}]
+strap_down $hold_strap $vhold_y -1.0
+pin VHOLD metal2 [expr {$vhold_x - 0.15}] [expr {$vhold_y + 1.0}] [expr {$vhold_x + 0.15}] [expr {$vhold_y + 2.0}]
 
 # ------------------------------------------------------------------------------
 # Ports
