@@ -28,8 +28,9 @@ set hold_side      21.99
 # Floor plan
 # ------------------------------------------------------------------------------
 # Every plate sits in a cell of pitch x pitch_y with the row's band of wiring
-# below it. A unit's top plate drops to its switch through a metal3 pad in the
-# band, which must keep 1.34 um from every capm (capm.11), so the band is 3.3 um.
+# below it. A unit's top plate reaches its switch in the band above through a
+# metal3 pad, which must keep 1.34 um from every capm (capm.11), so the band
+# is 3.3 um.
 
 set grid_size      16
 set core_size      14
@@ -147,7 +148,7 @@ set array_height [expr {$grid_size * $pitch_y}]
 set ports {}
 
 proc plate_cell {r c kind} {
-    global pitch pitch_y band plate_side widths track_y tracks ports array_width channel
+    global pitch pitch_y band plate_side widths track_y tracks ports array_width channel unit_switch switch_length
     set x0 [expr {$c * $pitch}]
     set y0 [expr {$r * $pitch_y}]
     set cx [expr {$x0 + $pitch / 2.0}]
@@ -190,7 +191,7 @@ proc plate_cell {r c kind} {
     via mcon [expr {$cx + 1.5}] [expr {$yb + 2.4}]
 
     set gate [expr {$cx + 1.715}]
-    lassign [mos n $gate [expr {$yb + 2.4}] 0.42 0.15] - source
+    lassign [mos n $gate [expr {$yb + 2.4}] $unit_switch $switch_length] - source
     rect locali [expr {$source - 0.085}] [expr {$yb + 2.17}] [expr {$cx + 2.27}] [expr {$yb + 2.63}]
     rect locali [expr {$cx + 2.1}] [expr {$yb + 0.1}] [expr {$cx + 2.27}] [expr {$yb + 2.6}]
 
@@ -335,11 +336,13 @@ proc strap_down {x y side} {
 # VSC: MP1 and MS sources to the C2 top plates
 set vsc_node [expr {($mp1_source + $ms_source) / 2.0}]
 set vsc_x    [expr {$x1 + 1.5}]
-set vsc_y    [expr {$c2_y1 + 2.0}]
+set vsc_y    [expr {$top_y - 1.5}]
+if {$c2_y1 + 1.6 > $vsc_y} {error "C2 reaches above the VSC route"}
 drop $vsc_node $row_y [expr {$row_y - 1.0}]
 rect metal2 [expr {$vsc_node - 0.15}] [expr {$row_y - 1.15}] [expr {$vsc_x + 0.15}] [expr {$row_y - 0.85}]
 rect metal2 [expr {$vsc_x - 0.15}] [expr {$row_y - 1.15}] [expr {$vsc_x + 0.15}] [expr {$vsc_y + 0.15}]
 rect metal2 [expr {$vsc_x - 0.15}] [expr {$vsc_y - 0.15}] [expr {$c2_strap + 1.0}] [expr {$vsc_y + 0.15}]
+rect metal4 [expr {$c2_strap - 0.3}] $c2_y1 [expr {$c2_strap + 0.3}] $vsc_y
 strap_down $c2_strap $vsc_y 1.0
 pin VSC metal2 [expr {$vsc_x - 0.15}] [expr {$vsc_y - 0.15}] [expr {$vsc_x + 0.85}] [expr {$vsc_y + 0.15}]
 
