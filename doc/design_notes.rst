@@ -174,7 +174,10 @@ core   98 878
    plates then load SW, which with the SW wiring carries 248 fF to VSS against the 50 fF
    budget. The bank's reach above code 28 is 19.27 % at tt, 18.94 % at slow and 19.49 % at
    fast, and below it 20.07, 19.93 and 20.16 %, against 20.55 % and 20.92 % on the schematic
-   at tt (``signoff sim signoff/scbank.toml scbankbench``, extracted).
+   at tt (``signoff sim signoff/scbank.toml scbankbench``, extracted). The switched
+   capacitance at code 28 rose from 5.86 to 6.15 pF, and with all three cells drawn the wake
+   bench locked at 31.231 kHz at tt against 32.842 kHz on the schematic (``signoff sim
+   signoff/illwake.toml wake --corner tt``, extracted core).
 4. Metal3 must keep 1.34 um from any capm it does not surround (capm.11), so a unit's top
    plate reaches its switch through a metal3 pad in the middle of a 3.3 um band.
 5. VHOLD was shorted to VSS once C2 moved next to the hold capacitor, since the VHOLD pad
