@@ -248,7 +248,7 @@ C {lab_pin.sym} 580 1400 0 0 {name=l202 lab=IBVCO}
 C {lab_pin.sym} 620 1430 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 620 1400 0 1 {name=l204 lab=VSS}
 T {buffer bias: four short copies of the replica, about 40 nA, small gates start in us} 540 1460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MNBS L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MNBS L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -16,7 +16,7 @@ source layout/lib.tcl
 
 array set size {
     MI    {14    20   2}
-    MF    {8.5   20   2}
+    MF    {18    20   2}
     MC12  {4     4    1}
     MC34  {10    2    1}
     MM    {2     12   1}
@@ -30,8 +30,11 @@ array set size {
     MB7   {0.42  20   1}
     MS    {0.42  4    1}
     MR    {2     8    1}
-    MP1   {1     1    1}
-    MP2   {94    1    10}
+    MP2   {8     1    1}
+    MPBD  {8     1    1}
+    MPBO  {0.42  1    1}
+    MNB   {2     2    1}
+    MNBS  {0.42  1    1}
     MP34  {16    2    2}
     MP56  {2     4    1}
     MP78  {0.42  1    1}
@@ -39,7 +42,7 @@ array set size {
 }
 set bias_units    7
 set cascode_units 2
-set tail_units    2
+set tail_units    4
 set c_out_count   3
 set c_out_side    41
 
@@ -88,7 +91,11 @@ lappend rows n2 n up {} [list \
     [chain MP78 n {buf_tail VSS} {pre_b}] \
     [chain MP78 n {buf_left VSS} {pre_b}] \
     [chain INV n {run_b VSS} {RUN}] \
-    [chain INV n {pre_b VSS} {PRE}]]
+    [chain INV n {pre_b VSS} {PRE}] \
+    [spacer 1.0] \
+    [chain MNB n {bsw VSS bsw VSS bsw} {IBVCO IBVCO IBVCO IBVCO}] \
+    [spacer 1.0] \
+    [chain MNBS n {bsw bt} {PRE}]]
 lappend rows n1 n up {} [list \
     [dummy n [expr {[lindex $size(MF) 0] / 2}]] \
     [chain MF n {fold1 VSS fold2 VSS fold1} {IB IB IB IB}] \
@@ -108,7 +115,10 @@ lappend rows p2 p down {} [list \
     [chain MC34 p {mirror top1} {cp}] \
     [chain MC34 p {OUT top2} {cp}] \
     [chain MB7 p {cp VDD} {cp}] \
-    [chain MP2 p [concat buf_bias [repeat 5 buf_tail buf_bias]] [repeat 10 bp]] \
+    [chain MP2 p {buf_tail VDD} {bt}] \
+    [spacer 1.0] \
+    [chain MPBD p {VDD bt} {bt}] \
+    [spacer 1.0] \
     [chain MP34 p {buf_left buf_tail buf_left} {IBVCO IBVCO}] \
     [chain MP34 p {OUT buf_tail OUT} {OUT OUT}]]
 lappend rows p3 p up {} [list \
@@ -117,7 +127,8 @@ lappend rows p3 p up {} [list \
     [chain MS  p {bp VDD} {RUN}] \
     [chain INV p {run_b VDD} {RUN}] \
     [chain INV p {pre_b VDD} {PRE}] \
-    [chain MP1 p {buf_bias VDD} {pre_b}]]
+    [spacer 1.0] \
+    [chain MPBO p {bt VDD} {PRE}]]
 
 # Channels between rows, from the bottom: a channel takes the nets of the row
 # below that go up and of the row above that go down.

@@ -19,8 +19,8 @@ set phase_switch   1.0
 set sample_switch  0.84
 set sample_dummy   0.42
 set switch_length  0.15
-set c2_count       4
-set c2_side        57.94
+set c2_count       1
+set c2_side        35.2
 set hold_count     2
 set hold_side      21.99
 
