@@ -163,7 +163,7 @@ C {lab_pin.sym} 1120 970 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 1080 1000 0 0 {name=l66 lab=INN}
 C {lab_pin.sym} 1120 1030 0 1 {name=l67 lab=fold2}
 C {lab_pin.sym} 1120 1000 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MF1 L=20 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MF1 L=10 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1620 970 0 1 {name=l69 lab=fold1}
 C {lab_pin.sym} 1580 1000 0 0 {name=l70 lab=IB}
 C {lab_pin.sym} 1620 1030 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l72 lab=VSS}
-T {fold near 1.6x input current, 0.35 mV of offset sigma} 1540 1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MF2 L=20 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold near 1.6x input current; 90 um2 lets the IB node settle inside the preset} 1540 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MF2 L=10 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

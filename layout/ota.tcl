@@ -16,7 +16,7 @@ source layout/lib.tcl
 
 array set size {
     MI    {14    20   2}
-    MF    {18    20   2}
+    MF    {9     10   2}
     MC12  {4     4    1}
     MC34  {10    2    1}
     MM    {2     12   1}

@@ -10,8 +10,9 @@ source layout/lib.tcl
 
 set mim_area       2.0
 set mim_edge       0.15
-set plate_side     4.32
+set plate_side     4.22
 set fixed_plates   121
+set switched_extra 384
 set growth         0.0068
 set units          63
 set unit_switch    0.42
@@ -47,7 +48,7 @@ proc snap5 {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
 
-set fixed [expr {$fixed_plates * $mim_area * ($plate_side + $mim_edge) ** 2}]
+set fixed [expr {$fixed_plates * $mim_area * ($plate_side + $mim_edge) ** 2 + $switched_extra}]
 set widths {}
 for {set unit 0} {$unit < $units} {incr unit} {
     lappend widths [snap5 [expr {$fixed * $growth * (1 + $growth) ** $unit / ($mim_area * ($plate_side + $mim_edge)) - $mim_edge}]]

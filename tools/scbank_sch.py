@@ -12,8 +12,11 @@ CA = 2.0
 DW = 0.15
 GRID = 0.005
 
-PLATE_SIDE = 4.32
+PLATE_SIDE = 4.22
 FIXED_PLATES = 121
+# Fixed capacitance that the drawn array puts on the switched node (wiring, unit
+# bottom plates, switch junctions), from the extracted bank at tt, in fF
+SWITCHED_EXTRA = 384
 GROWTH = 0.0068
 UNITS = 63
 
@@ -31,8 +34,8 @@ def snap(value):
 
 
 def unit_widths():
-    """Unit j is C_fix*g*(1+g)^j, drawn at the plate's length so that it shares the plate's edge shift."""
-    fixed = FIXED_PLATES * mim(PLATE_SIDE, PLATE_SIDE)
+    """Unit j is C0*g*(1+g)^j at the plate's length, C0 being the plates and the node's own capacitance."""
+    fixed = FIXED_PLATES * mim(PLATE_SIDE, PLATE_SIDE) + SWITCHED_EXTRA
     return [snap(fixed * GROWTH * (1 + GROWTH) ** unit / (CA * (PLATE_SIDE + DW)) - DW) for unit in range(UNITS)]
 
 
@@ -99,7 +102,7 @@ def schematic():
     lines += cap(f"XCF[{FIXED_PLATES - 1}:0]", 300, 760, PLATE_SIDE, PLATE_SIDE, "SW", "VSS")
 
     # Trim units
-    lines.append(text(f"unit j = C_fix*{GROWTH}*(1+{GROWTH})^j at the plate length, top plate switched, since the "
+    lines.append(text(f"unit j = (C_fix + {SWITCHED_EXTRA} fF)*{GROWTH}*(1+{GROWTH})^j at the plate length, top plate switched, since the "
                       "metal3 bottom plate has some 1.3 fF to substrate that an open unit would add", 200, 880))
     lines.append(text("unit switches W=0.42: 0.5 ns against 50 fF, least junction", 200, 900))
     for unit, width in enumerate(widths):
