@@ -71,7 +71,7 @@ Figures are from schematic simulations of the block's own bench at the corner na
 7. Limits drawn as one device of several 0.42 um fingers (W = 3.36 um with nf = 8, and wider)
    fell into a wide-device bin of nfet_01v8 whose parameters fail ngspice's model check
    (Dsub < 0, Pclm <= 0). Sign-off runs with that check off, so they simulated without a word.
-   Every limit is now the 0.42/1 unit repeated with mult, as in bmref.
+   Every limit is now the 0.42/1 unit repeated as separate instances.
 8. With the input switch between a timer node and its limit, the node shared charge with the
    limit's source whenever the switch closed, and dropped by up to 0.2 V at once. In a stage
    meant to delay P1's fall after PS, that drop alone tripped the sensor and P1 fell 2 ns after
@@ -86,23 +86,33 @@ Figures are from schematic simulations of the block's own bench at the corner na
     current rose to 36 nA during each ramp (tt). The sensor is now 0.42/0.25 and every PMOS gated
     by a timer node is 0.42/0.5, which at 2 nA turns on 0.12 to 0.22 V later over the three
     corners (DC runs of single devices).
-11. A plain gate from PSB to P1 put P1's fall 0.02 to 1.1 ns after that of PS, within one time
-    step of the run, so the window figure was interpolation. A MOS resistor of four 0.42/20
-    devices in P1's pull-down charged its own channel every cycle, which raised the noc to 18 nA,
-    and pushed P1 to 119 % of VDD. P1 now falls through 2.8 MOhm of xhigh_po, so it opens 32 to
-    40 ns after PS at the three corners and at the crossings (nocbench). The bench also sets
-    trtol = 1, which took the steps across the edges from 2 ns to under 1 ns.
-12. With RUN rising before IB existed, every sensor stayed as parking had left it, its bypass on,
-    and the first fall of P2 let HOLD2 fall at once, so P1 rose 1.7 ns after P2 fell (tt, first
-    cycle). A sensor could only be cleared through its IB limit. It is now cleared by the signal
-    that drives its node high (P1, P2, or CK with RUN).
-13. That clear, taken straight to ground, fought the sensor PMOS for a gate delay every cycle and
-    cost 1 nA at tt. It now acts through the sensor's own pull-down switch, which conducts only
-    once the node is high, and the noc draws 8.3 nA at tt (nocbench).
-14. PS lasts 0.26 us at fast and 0.63 us at slow (0.44 us at tt, nocbench), against the 0.3 to
-    0.5 us aimed at. The PMOS threshold at which a timer trips and IBNOC move the same way over
-    corners, by 2.4 times between fast and slow, so no sizing holds both ends. The window row,
-    which sets what is sampled, holds at every corner, and the width is left as it is.
+11. The timer noc of note 6 met every row on its bench, which runs with 20 ns steps and
+    trtol = 1, but in the loop at the 100 ns steps that a loop run can afford, P2 rose with PS
+    in 34 of 42 cycles (core run, tt, reltol 1e-4, schematic) and in 4 of 29 with the bench's
+    clock. A timer's sensor and bypass form a loop that one implicit step can close, and the
+    step then lands on the snapped state. Starving the sensors' pull-ups moved the fault to the
+    ARM latch (1 cycle in 30). The noc was rebuilt without such a loop in any path that a fast
+    edge can open in one step: D1 and D2 are starved delay nodes with no feedback, a restoring
+    stage as in the vco follows each, and the line drivers are plain gates fed by fast edges.
+12. In a first version of that noc, the restoring stages took the fast edge of CK and K1 at
+    their inputs and flipped inside one step in 21 of 30 cycles at 100 ns (standalone noc, tt).
+    A restoring stage now only ever follows a slow delay node.
+13. D2 dropped by 1 V inside one step as K1 switched, and P2 overlapped P1 at slow (core run,
+    schematic): the switch's inner node, held at the rail between edges, shared its charge with
+    D2, as in note 8. Each delay node now sits next to its limit, with the switch at the rail.
+14. With the line drivers pulled down through xhigh_po resistors, P2 jumped to 2.55 V inside
+    one step at slow and the run stopped with "Timestep too small" (core run, schematic). The
+    kit's xhigh_po body takes its resistance from its own voltage, so a wild Newton iterate can
+    find a false state. The noc has no resistor now: P1 takes K1 through an L = 8 um inverter
+    into a 3 x 3 um MIM, and opens 9 to 12 ns after PS ends (nocbench, tt, slow, fast).
+15. With every fix above, the noc ran without an overlap at 100 and 200 ns steps (standalone,
+    29 cycles at each corner) and in the loop at 50 and 100 ns steps (core runs at tt, slow and
+    fast, 70 cycles each). Every loop bench limits its steps to 100 ns or less.
+16. PS lasts 0.77 to 1.07 us over the corners (nocbench), against the 0.3 to 0.5 us aimed at.
+    A delay node ramped at sixteen units in place of eight gave 0.42 to 0.93 us, but its
+    restoring stage then flipped inside one 100 ns step in 16 of 29 cycles (standalone, tt).
+    The sample switch settles in about 20 ns and the window row, which sets what is sampled,
+    holds at every corner, so the width is left as it is.
 
 4. Sequencer
 ============

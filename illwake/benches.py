@@ -166,14 +166,19 @@ def branch_deck(vdd, code, start, frequency=F0):
     """
     period = 1 / frequency
     units = " ".join(f"t{unit}" for unit in reversed(range(63)))
-    lines = [f"vdd vdd 0 {vdd}", RUN_AFTER_START.format(vdd=vdd),
-             f"vck ck 0 pulse(0 {vdd} 2u 2n 2n {period / 2 - 2e-9:.9g} {period:.9g})",
+    lines = [f"vdd vdd 0 {vdd}", "vrund rund 0 pwl(0 0 1u 0 1.1u {vdd})".format(vdd=vdd), "rrun rund run 10k",
+             f"vck ckd 0 pulse({vdd} 0 2u 2n 2n {period / 2 - 2e-9:.9g} {period:.9g})",
+             "xck ckd 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1",
              "xbm vdd 0 run ir vsc ibota ibvco ibnoc bmref", "xr ir 0 rref",
              f"xlo ibota ibota 0 0 {VCO_CONTROL}", f"xlv ibvco ibvco 0 0 {VCO_CONTROL}",
              "xnoc ck run ibnoc p1 p1b p2 p2b ps psb vdd 0 noc",
              f"xbank vsc vhold p1 p1b p2 p2b ps psb {units} vdd 0 scbank", f".ic v(vsc)={start:.6g} v(vhold)={start:.6g}"]
+    # the core's wire estimates
+    lines += [f"cw_{node} {node} 0 {load}" for node, load in
+              (("ck", "20f"), ("vsc", "20f"), ("vhold", "20f"), ("ir", "20f"), ("p1", "10f"), ("p1b", "10f"),
+               ("p2", "10f"), ("p2b", "10f"), ("ps", "10f"), ("psb", "10f"))]
     lines += [f"vt{unit} t{unit} 0 {vdd if code > unit else 0}" for unit in range(63)]
-    lines += [f".tran 100n {BRANCH_STOP:g} 0 500n", ".control", "run", "set numdgt=12",
+    lines += [f".tran 100n {BRANCH_STOP:g} 0 50n", ".control", "run", "set numdgt=12",
               f"meas tran vhold avg v(vhold) from={BRANCH_STOP - BRANCH_WINDOW:g} to={BRANCH_STOP:g}",
               f"meas tran vref avg v(ir) from={BRANCH_STOP - BRANCH_WINDOW:g} to={BRANCH_STOP:g}", ".endc"]
     return "\n".join(lines)
