@@ -14,7 +14,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/layout_%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings clean
 
 all: loop
 
@@ -88,9 +88,13 @@ signoff: netlists layout seq
 	    signoff run $$config || exit 1; \
 	done
 
-# Recorded run, not part of CI: the loop with the P1 duty skewed by 5 points
+# Recorded runs, not part of CI: the loop with the P1 duty skewed by 5 points,
+# and the block benches at the crossed corners (doc/crossings.rst)
 duty-skew:
 	tools/duty_skew.sh
+
+crossings: netlists layout
+	signoff run tools/crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build

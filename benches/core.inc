@@ -2,6 +2,8 @@
 * core.inc    analog core alone, driven through real edges
 * ------------------------------------------------------------------------------
 
+.include ../spice/illwake_core.spice
+
 * Supply, RUN from t_on, PRE for t_pre
 vdda   vdd   0  {vdd}
 vrund  rund  0  pwl(0 0 {t_on} 0 {t_on + 100n} {vdd})

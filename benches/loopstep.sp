@@ -10,11 +10,12 @@ illwake locked loop, one trim step
 .param t_off     = 4m
 
 .include ../spice/illwake.spice
+.include options.inc
 .include supply.inc
 .include fixture.inc
 .include enable.inc
 
-.tran 100n 3m 0 100n
+.tran 100n 3m 0 50n
 .save v(xdut.ckv)
 
 .control

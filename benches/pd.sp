@@ -10,11 +10,12 @@ illwake power-down after a short run
 .param t_off     = 300u
 
 .include ../spice/illwake.spice
+.include options.inc
 .include supply.inc
 .include fixture.inc
 .include enable.inc
 
-.tran 100n 1.2m 0 500n
+.tran 100n 1.2m 0 50n
 .save v(clk) v(ready) i(vdda) i(vddl)
 
 .meas tran i_a      avg i(vdda) from=0.9m to=1.2m

@@ -10,9 +10,10 @@ vdda   vdda  0  pwl(0 0 {t_ramp} {vdd})
 vddl   vddl  0  pwl(0 0 {t_ramp} {vdd})
 
 .include ../spice/illwake.spice
+.include options.inc
 .include fixture.inc
 
-.tran 100n {t_stop} 0 100n
+.tran 100n {t_stop} 0 50n
 .save v(vdda) v(en) v(clk) v(ready) v(xdut.por)
 
 .control

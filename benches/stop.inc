@@ -6,9 +6,10 @@
 .param code_step = 28
 .param t_step    = 1
 .param t_on      = 20u
-.param t_arm     = 2.8m
+.param t_arm     = 2.5m
 
 .include ../spice/illwake.spice
+.include options.inc
 .include supply.inc
 .include fixture.inc
 
@@ -26,7 +27,7 @@ ren    end   en  10k
 .model stop_and  d_and rise_delay=1n fall_delay=1n
 .model stop_out  dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
-.tran 100n {t_arm + 200u} 0 500n
+.tran 100n {t_arm + 200u} 0 50n
 .save v(en) v(clk) v(ready) v(xdut.run)
 
 .control

@@ -10,11 +10,12 @@ illwake wake-up, settled frequency and stop
 .param t_off     = {t_on + 6m}
 
 .include ../spice/illwake.spice
+.include options.inc
 .include supply.inc
 .include fixture.inc
 .include enable.inc
 
-.tran 100n {t_off + 120u} 0 100n
+.tran 100n {t_off + 120u} 0 50n
 .save v(en) v(clk) v(ready) i(vdda) i(vddl) v(xdut.ckv) v(xdut.pre)
 
 .control

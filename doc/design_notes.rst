@@ -27,6 +27,14 @@ Figures are from schematic simulations of the block's own bench at the corner na
 6. Bias sinks matched by density to the IB diode needed about 0.45 ms to settle, because large
    gates charge slowly at nanoamps. A short-L IB diode at a geometric W/L ratio settles in 0.1 ms.
 
+7. At the slow corner the preset only reached VCTRL some 0.5 ms after RUN (core run,
+   schematic): the buffer's 94 um tail hung on bp with the mirrors, about 2.5 pF charged from
+   3 nA. The buffer now has its own bias, four short copies of the replica device into a PMOS
+   diode, and VCTRL is preset within about 0.3 ms at every corner (core runs, schematic).
+8. With the tail doubled for twice the gm, folds of W = 18 um and L = 20 um left the IB node
+   settling for about a millisecond, and the loop crept up by 0.8 % between 1 and 2 ms after
+   RUN (core run, extracted, tt). The folds are now W = 9 um, L = 10 um, with the same ratio.
+
 2. vco
 ======
 
@@ -124,7 +132,28 @@ Figures are from schematic simulations of the block's own bench at the corner na
    about 0.1 ns after a rejected time step, since the sequencer's 1 ps precision made that
    longer than one tick. The sequencer's time scale is now 1 ns / 1 ns.
 
-5. bmref
+3. The co-simulation bridge read 0.3 to 0.7 of VDD as unknown, so a CKV edge could reach
+   Icarus as two rising edges, and the preset and READY counts had been set on that artefact.
+   The bridge now switches at VDD/2 from the buffered clock, and tests/test_sequencer.py counts
+   the edges of a CKV source with 1 ns and 300 ns edges against the sequencer's count. With the
+   old bridge both cases count one edge too many.
+4. The gate flop, reset only by the power-on reset, stayed unknown in co-simulation: a run from
+   a settled supply shows Icarus no edge on its reset. The reset now comes from a process that
+   runs at time zero, and the co-simulation wrapper gives the sequencer one tick of reset, the
+   power-on reset that a settled supply has already had.
+5. READY came at 2.58 ms at tt and 2.75 ms in one of five mismatch samples after 80 cycles,
+   inside the 3 ms row but not its 0.3 ms margin (wake, extracted core). The loop settles to
+   0.05 % within 0.9 ms of the preset's release, so READY now comes after 68 cycles.
+
+5. por
+======
+
+1. With the inverters at L = 0.15 um the released reset drew 20.8 nA at ff, 1.98 V and 70 C,
+   all of it leakage of the off devices. Every device is now 1 um long or more, and the cell
+   draws 9 pA there (porbench, fast). The planted fault por_short_driver puts the output PMOS
+   back at 0.15 um.
+
+6. bmref
 ========
 
 1. The first core, with seven L = 20 um fingers in each triode stack, settled to 5 % in 239 us
@@ -144,7 +173,7 @@ Figures are from schematic simulations of the block's own bench at the corner na
    every operating point at the ss corner failed with NaN node voltages, in bmref alone as in the
    loop. Both are now L = 10 um fingers in series, and the operating point converges at ss.
 
-6. Loop
+7. Loop
 =======
 
 1. The first loop runs at code 28 locked at 30.9 kHz, 5.7 % low, although the bank's AC bench
@@ -168,7 +197,30 @@ Figures are from schematic simulations of the block's own bench at the corner na
    gate on the falling edge of CKV, so the latch takes GATE in the low phase, and READY rises
    with it.
 
-7. Benches
+5. With C2 at 27 pF the branch kept 82 % of its error each cycle, a pole near 950 Hz under the
+   loop's crossover, and the loop still rang 3 ms after RUN. C2 is now 2.5 pF, the ota's tail
+   and folds carry twice the current, and the sampled loop has 68 to 71 degrees of margin at
+   0.9 to 1.2 kHz (loopgain, tt, slow and fast). The wake bench settles to 0.05 % in 0.79 ms
+   after the preset's release at tt (extracted core).
+6. Per-cycle frequencies read from loop runs with 500 ns steps scattered by 0.9 % (one sigma)
+   and their mean sat 0.2 % below a run with 20 ns steps (core runs, tt, schematic). Steps of
+   50 ns with trtol = 1 hold settled 0.25 ms windows within 0.005 % of each other, against
+   0.02 % without trtol (core runs, tt, extracted). Every loop bench now runs so.
+7. Reltol 1e-3 moved the settled frequency by +0.07 % against 1e-4 (32.8223 and 32.7994 kHz,
+   core runs at tt, extracted, trtol = 1, 50 ns steps). The benches that read frequency to
+   0.05 % therefore keep 1e-4; the whole-macro benches, whose rows allow 2 %, run at 1e-3.
+8. At reltol 1e-3 the kit's clock-gate cell lost 28 of the CKV pulses after READY in a 6 ms
+   wake run at tt and let three CLK edges out before READY. A latch of our own with junction
+   areas on every device let 20 edges out in the same run: in both, one simulator step took
+   the whole CKV edge and the latch settled on the wrong side. GATE changes only in a low phase
+   of CKV, so the gate is now an AND of the kit, and the same run lost no pulse.
+9. The scbank's switched node carries 0.38 pF of its own in the drawn array: the metal3
+   plates of the top-switched units, the SW wiring and the switches. Units sized on C_fix alone
+   then left the reach above code 28 at 19.27 % at tt and 18.94 % at slow. The units are now
+   sized on C_fix plus that 0.384 pF, and the reach is 20.49 to 21.03 % above and 20.99 to
+   21.19 % below, with steps of 0.68 % or less (scbankbench, extracted, tt, slow and fast).
+
+8. Benches
 ==========
 
 1. The trim bench's offset sweep measured against a vector of an earlier analysis, which ngspice
@@ -185,7 +237,7 @@ Figures are from schematic simulations of the block's own bench at the corner na
    (schematic, both). The
    branch bench now leaves VSC on C2, fed by ISC, and reads the held sample instead.
 
-8. Layout
+9. Layout
 =========
 
 The core's three analog cells are drawn by the Magic Tcl scripts in layout/ (``make layout``

@@ -87,18 +87,17 @@ def simulate(setup, name, body, signals, before="", minutes=20, models="", netli
     return waves.read(table, signals)
 
 
-# A core run settles within 1.7 ms of RUN at every corner, and its frequency is the mean
-# of the next 0.5 ms, whose halves must agree. It runs at reltol 1e-3, which moved the
-# frequency by less than 0.02 % against 1e-4 (doc/design_notes.rst, loop), and at 50 ns
-# steps, since 100 ns steps left 0.03 % between the halves of a settled window.
-CORE_SETTLED = 1.75e-3
+# A core run settles within 1.5 ms of RUN at every corner, and its frequency is the mean
+# of the next 0.5 ms, whose halves must agree. It keeps sign-off's reltol of 1e-4, since
+# 1e-3 moved the settled frequency by 0.07 %, and takes trtol = 1 with 50 ns steps, which
+# holds settled 0.25 ms windows within 0.005 % of each other (doc/design_notes.rst, loop).
+CORE_SETTLED = 1.6e-3
 CORE_WINDOW = 0.5e-3
-CORE_OPTIONS = ".option reltol=1e-3"
 
 
 def core_deck(code, stop, extra=""):
     """The analog core alone from the preset, with the trim code given."""
-    return "\n".join([CORE_OPTIONS, f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+    return "\n".join([".option trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
 
 

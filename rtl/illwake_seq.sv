@@ -8,7 +8,7 @@
 
 module illwake_seq #(
     parameter int PRESET_CYCLES = 24,
-    parameter int READY_CYCLES  = 80
+    parameter int READY_CYCLES  = 68
 ) (
     input  logic        por,
     input  logic        en,
@@ -66,9 +66,8 @@ module illwake_seq #(
         end
     end
 
-    // The gate opens and closes only in a CKV low phase, where the clock-gate
-    // latch is transparent, so CLK never carries a cut pulse. EN reaches it
-    // through this flop alone.
+    // The gate opens and closes only in a CKV low phase, so the AND that gates
+    // the clock never cuts a pulse. EN reaches it through this flop alone.
     always_ff @(negedge ckv or posedge reset) begin
         if (reset)
             open <= 1'b0;

@@ -15,9 +15,12 @@ xcore  VDD VSS RUN PRE CKV
 xpor   VDD VSS POR                                     por
 
 * Clock gate and output drivers
-* A clock buffer sharpens CKV for the gate's latch and the sequencer.
+* A clock buffer sharpens CKV for the gate and the sequencer. GATE comes from a
+* flop on the falling edge of CKV and so changes only while CKB is low, which
+* lets a plain AND pass whole pulses. The kit's latching gate flipped inside
+* single simulator steps at reltol 1e-3 and dropped CLK pulses.
 xckb   CKV VSS VSS VDDL VDDL CKB                       sky130_fd_sc_hd__clkbuf_1
-xgate  CKB GATE VSS VSS VDDL VDDL GCLK                 sky130_fd_sc_hd__dlclkp_1
+xgate  CKB GATE VSS VSS VDDL VDDL GCLK                 sky130_fd_sc_hd__and2_1
 xclk   GCLK VSS VSS VDDL VDDL CLK                      sky130_fd_sc_hd__buf_4
 xrdy   READYI VSS VSS VDDL VDDL READY                  sky130_fd_sc_hd__buf_4
 
