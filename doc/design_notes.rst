@@ -207,8 +207,9 @@ Figures are from schematic simulations of the block's own bench at the corner na
    50 ns with trtol = 1 hold settled 0.25 ms windows within 0.005 % of each other, against
    0.02 % without trtol (core runs, tt, extracted). Every loop bench now runs so.
 7. Reltol 1e-3 moved the settled frequency by +0.07 % against 1e-4 (32.8223 and 32.7994 kHz,
-   core runs at tt, extracted, trtol = 1, 50 ns steps). The benches that read frequency to
-   0.05 % therefore keep 1e-4; the whole-macro benches, whose rows allow 2 %, run at 1e-3.
+   core runs at tt, extracted, trtol = 1, 50 ns steps). The trim bench, which reads an absolute
+   frequency to 0.05 %, therefore keeps 1e-4. Benches that compare runs with each other (drift,
+   line, trimrange) and the whole-macro benches, whose rows allow 2 %, run at 1e-3.
 8. At reltol 1e-3 the kit's clock-gate cell lost 28 of the CKV pulses after READY in a 6 ms
    wake run at tt and let three CLK edges out before READY. A latch of our own with junction
    areas on every device let 20 edges out in the same run: in both, one simulator step took
@@ -219,6 +220,11 @@ Figures are from schematic simulations of the block's own bench at the corner na
    then left the reach above code 28 at 19.27 % at tt and 18.94 % at slow. The units are now
    sized on C_fix plus that 0.384 pF, and the reach is 20.49 to 21.03 % above and 20.99 to
    21.19 % below, with steps of 0.68 % or less (scbankbench, extracted, tt, slow and fast).
+
+10. With windows of 0.5 ms the halves of settled core runs differed by up to 0.027 %, while
+    0.25 ms windows of the same runs wandered up and down by as much (trimrange at slow,
+    drift_tc at tt, extracted core), and five of the sign-off's frequency benches failed the
+    0.02 % test. Core runs now read a 1 ms window from 1.5 ms.
 
 8. Benches
 ==========

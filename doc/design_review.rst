@@ -10,16 +10,19 @@ illwake design review results
 1. Scope
 ========
 
-The plan was reviewed before design by reviewers who were given only the specification and the
-plan, and who worked each case by hand. A second reading of the plan and the specification later
-raised two more cases, which were entered after a run of the circuit they concern. Each row below
-gives the failing case, its severity, the fix now in the design, and the run or test that covers
-it. A row whose cover is not built yet says so.
+The plan was reviewed three times by reviewers who were given only the specification and the
+plan, and who worked each case by hand. The first review (rows 1 to 7) came before any design.
+The second (rows 8 to 18) read the circuit as first built at the typical corner, with block
+simulations of the sampling chain and the loop. The third (rows 19 to 29) read the plan as now
+built, doc/architecture.rst, with no simulation. Each row gives the failing case, its severity,
+the fix in the design or the reason for none, and the run or test that covers it. A row whose
+cover is not built says so, and stands in signoff/pending.
 
 2. Findings
 ===========
 
-The table below holds every finding.
+The table below holds every finding. Rows name benches and rows of signoff/illwake.toml and its
+limits; their figures are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -34,80 +37,186 @@ The table below holds every finding.
      - EN rises after a long EN-low at the slow corner. With every bias branch off, VCTRL starts
        at 0 V, and an OTA that slews near 50 mV/ms takes 4 to 8 ms to reach the control level.
      - high
-     - RUN starts the reference first. While PRE is high for a fixed number of VCO cycles, a
-       buffer in the ota drives VCTRL to a replica of the VCO control device biased from the
-       reference, so the loop closes from near lock.
-     - wake bench at every corner (ready_time, ready_accuracy), which starts from the operating
-       point with EN low, the state after a long EN-low. A start from a VDD ramp with every node
-       discharged is not built and is listed in signoff/pending.
+     - RUN starts the reference first, and for 24 counted cycles a buffer in the ota drives
+       VCTRL to a replica of the vco's control device.
+     - wake at every corner and over five mismatch samples (ready_time, ready_accuracy,
+       wake_mismatch_time, wake_mismatch_accuracy), and the power-up benches ramp_high and
+       ramp_low at slow and fast
    * - 2
      - READY is high and EN falls 5 us into a CKV high phase. An asynchronous clear of the gate
        cuts a runt pulse, and removing the VCO bias with EN can freeze CKV high.
      - high
-     - EN enters the sequencer only. GATE falls at once, the kit clock-gate latch closes in the
-       next CKV low phase, and RUN is held until CKV is low, or falls at once if the gate never
-       opened.
-     - wake bench (clean_stop), and the project rows clean_stop_high and clean_stop_low, whose
-       benches drop EN 5 us after a CLK rising or falling edge
+     - EN enters the sequencer only. GATE is a flop on the falling edge of CKV, and RUN holds
+       until it has fallen.
+     - wake (clean_stop), and clean_stop_rise and clean_stop_fall, whose benches drop EN 2 ns
+       after a CLK rising or falling edge
    * - 3
      - With C2 near 4.5 C_sw the ripple on VSC is 28 to 45 mV, so the frequency follows P1 duty
-       (about -0.2 % per point) and non-overlap, which no model input sees.
+       and non-overlap, which no model input sees.
      - high
-     - PS samples VSC onto a 2 pF hold capacitor in the last part of P1, and the loop regulates
-       the held value.
-     - nocbench reports P1 duty and non-overlap at each corner (rows noc_nonoverlap_rise,
-       noc_nonoverlap_fall, noc_sample_margin). The loop run with the P1 duty skewed by 5 points
-       is `make duty-skew` (tools/duty_skew.sh). With the duty moved from 61.6 % to 67.4 % at
-       tt (schematic) the loop moved from 32.842 kHz to 32.536 kHz, -0.93 %, so the fix does not yet hold and
-       the case stays in signoff/pending. In a tt loop run the sample pulse PS reached only
-       about 0.8 V.
+     - PS samples VSC onto a 2 pF hold capacitor in the last part of P1, ending 9 to 12 ns before
+       P1 opens.
+     - nocbench (noc_ps_window and the non-overlap rows), and the recorded `make duty-skew`
+       run in the README
    * - 4
      - g = 0.66 % gives 20.22 % reach above code 28, which 55 fF of fixed switched-node
        capacitance or the off units' junctions take below 20 %.
      - high
-     - g = 0.68 %. Units are bottom-plate switched so that an open unit adds only its switch
-       junction, and units share the plates' length.
-     - trimrange at every corner (trim_up, trim_down, trim_step). The extracted scbank is not
-       drawn yet.
+     - g = 0.68 %, and the units are sized on C_fix plus the 0.384 pF that the drawn array puts on
+       the switched node (design notes, loop 9).
+     - trimrange at every corner (trim_up, trim_down, trim_step) on the extracted scbank, and
+       scbank_step in signoff/scbank.toml
    * - 5
      - A code prediction 0.3 % off picks a neighbour that the locked runs beat, and one 0.8 %
        off misses the 0.5 % row.
      - high
-     - The code is computed from block benches that hold every deterministic term: the
-       reference's ISC/IR, R at its current, the bank's switched capacitance and the ota's
-       systematic offset. Its prediction error against the loop is held by a goal of 0.05 %.
-     - trim bench (trim_accuracy, trim_confirmed, and the project row trim_prediction). In the
-       whole signoff run (schematic) the prediction missed the loop by -2.05 % at tt, -4.58 % at slow and +7.30 % at
-       fast, so all three rows are missed and listed in signoff/pending.
+     - The code is computed from block benches: the reference's VREF and ISC, the bank's
+       switched capacitance, the ota's offset, and a branch run through the real noc at f0.
+     - trim (trim_accuracy, trim_confirmed, trim_prediction)
    * - 6
-     - Measuring trim steps in the loop costs about 192 loop transients, far beyond the run time
-       aimed at.
+     - Measuring trim steps in the loop costs about 192 loop transients.
      - medium
-     - Steps come from an AC bench of the bank over all 64 codes, and loop runs are held at
-       codes 0, 28 and 63 and at the computed code and its neighbours.
-     - CPU time of each loop bench, recorded in the README from a whole run. A 3 ms loop run
-       takes 230 to 490 s against the 60 s aimed at, which is listed in signoff/pending.
+     - Steps come from an AC bench of the bank over all 64 codes. Loop runs are held at codes
+       0, 28 and 63 and at the computed code and its neighbours.
+     - CPU time of each bench, recorded in the README from a whole run
    * - 7
      - clock_swing and pd_outputs_low read the d_cosim output bridges, which give exactly 0 V
        and VDD, so neither row can fail.
      - low
-     - CLK goes through a kit clock buffer, the kit's sky130_fd_sc_hd__dlclkp_1 and a buf_4,
-       READY through a buf_4, each loaded by four inverters and 50 fF.
+     - CLK leaves through a kit clock buffer, a kit AND and a buf_4, READY through a buf_4, each
+       loaded by four inverters and 50 fF.
      - clock_swing, pd_outputs_low and clean_stop, measured on the transistor output stage
    * - 8
-     - VDD ramps with EN already high. The sequencer's only reset is EN low, so its flops can
-       power up with READY and GATE set, or with PRE clear and the loop stuck at VCTRL = 0 V.
+     - PS is a runt under the core's own wire load: its last gate is starved, and the sample
+       switch runs in subthreshold.
      - high
-     - Not fixed. A power-on reset cell without static current, clearing every sequencer
-       state, is needed. The sequencer's clear already acts on the level of EN and from time
-       zero in co-simulation. The case is worse than the review found, because the reference's
-       start-up kick is charged only while RUN is low, so with EN high through the ramp the
-       reference has no kick. The block benches therefore raise RUN after time zero.
-     - not built, listed in signoff/pending
+     - The noc's line drivers are plain gates fed by fast edges. The noc bench carries the
+       scbank, the core's wire estimates and IBNOC from bmref.
+     - noc_p1_peak, noc_p2_peak and noc_ps_peak at every corner
    * - 9
-     - Wake-up is never run with mismatch, while the preset relies on matching within about
-       9 mV of VCTRL. A 25 mV preset error starts the VCO near 2 f0 and READY can rise outside
-       2 %.
+     - PS sampled VSC 2.6 to 4.1 us before P1 opened, 1.0 to 1.9 % of error that follows IBNOC,
+       duty and VDD.
      - high
-     - Not fixed yet. Whole-loop wake runs with fixed-seed mismatch, and P and N set from them.
-     - not built, listed in signoff/pending
+     - PS and P1 fall on the same fast edge, P1 some 10 ns later.
+     - noc_ps_window (0 to 80 ns) at every corner; `make duty-skew`
+   * - 10
+     - The non-overlap was 114 ns at fast and 186 ns at slow under the core's loads.
+     - high
+     - Fast line drivers and the loaded bench.
+     - noc_nonoverlap_rise and noc_nonoverlap_fall at every corner
+   * - 11
+     - The preset left the VCO 23 % high at slow, VSC started at VDD, and the loop peaked at
+       +52 % and rang with 48 to 56 degrees of margin.
+     - high
+     - C2 cut to 2.5 pF, so VSC and VHOLD follow the preset frequency within a few cycles. The
+       ota's gm doubled, for 0.9 to 1.2 kHz of crossover. VSC and VHOLD are not precharged to
+       VREF, and the preset still sets a current (doc/architecture.rst, section 6).
+     - loop_margin (loopgain), loop_settling and preset_error at every corner, the mismatch
+       wake rows; preset_tracking stands in signoff/pending
+   * - 12
+     - Every 3 ms loop bench averaged a loop that had not settled.
+     - high
+     - The period measurement refuses a window whose halves differ by more than 0.02 %. Loop runs
+       use 50 ns steps and trtol = 1 (design notes, loop 6).
+     - tests/test_measure.py (ringing windows in both directions, a drifting loop, a step on a
+       moving loop); every frequency row
+   * - 13
+     - GATE = en && open let EN's fall race the clock-gate latch.
+     - medium
+     - open <= en && settled on the falling edge of CKV with no clear from EN. GATE = open,
+       RUN = (EN or open) and not POR, READY = EN and open. The gate is an AND.
+     - clean_stop_rise, clean_stop_fall, clean_stop; tests/test_sequencer.py
+   * - 14
+     - No power-on reset: with EN high while VDD ramps the flops start at random and the
+       reference's kick is never charged.
+     - high
+     - A power-on reset without static current holds RUN low, which charges the kick, and
+       clears the sequencer.
+     - por_release and por_static (porbench); ramp_ready_high, ramp_early_high, ramp_ready_once,
+       ramp_ready_low and ramp_early_low at slow and fast; the planted fault por_short_driver
+   * - 15
+     - TRIM changed while EN is high moves the loop by up to 20 % with READY high.
+     - medium
+     - TRIM must be static while EN is high, as the README's pin table says.
+     - README, section 1
+   * - 16
+     - The input bridge counted one CKV edge as up to 1.75.
+     - high
+     - The bridge switches at VDD/2 from the buffered clock; the counts were set again.
+     - tests/test_sequencer.py, which counts the edges of a CKV source with 1 ns and 300 ns edges
+       against the sequencer's count
+   * - 17
+     - CLK dropped a pulse at fast and 35 C, one in 17, with GATE steady high.
+     - high
+     - The kit's latching gate and a latch of our own both flipped when one simulator step took a
+       whole CKV edge. The gate is now an AND (design notes, loop 8).
+     - clk_pulses_kept at every corner
+   * - 18
+     - The step bench stepped the code on the start-up transient.
+     - medium
+     - The step comes at 2 ms on a settled loop, and the measurement refuses a step taken while
+       the loop still moves by more than a tenth of the step.
+     - loop_stability at every corner; tests/test_measure.py
+   * - 19
+     - Brown-out with READY high: VDD dips to about 0.8 V and returns with no reset pulse. The
+       reference falls to its zero-current state and its kick, charged only while RUN is low, never
+       fires again. With open high and CKV stopped, EN low can no longer stop RUN or close GATE.
+     - high
+     - Not fixed. A continuous start-up in bmref, and a clear of open that does not need CKV, are
+       the fix.
+     - not built, listed in signoff/pending (brownout)
+   * - 20
+     - With the kit's R and C corners stacked, the untrimmed frequency spans 0.80 to 1.30 of f0,
+       beyond any 6-bit trim with steps of 0.7 % or less.
+     - medium
+     - None in the circuit: the signed-off corners cross R and C, as the plan states, and the
+       default code is 28. The crossings bench runs the passives against the transistors.
+     - `make crossings` (doc/crossings.rst)
+   * - 21
+     - Drift and spread terms that trim cannot remove (the tc2 of both resistors, the ISC/IR
+       mirror's mismatch, the offset against a VREF that moves with temperature) have no budget.
+     - medium
+     - None yet; the figures are measured.
+     - drift_standin at every corner, spread (30 samples, which include bmref's mismatch)
+   * - 22
+     - No active-current budget.
+     - medium
+     - The analog blocks draw about 145 nA at tt.
+     - active_current (wake)
+   * - 23
+     - A VCTRL left high at RUN's rise would run the VCO fast through the preset.
+     - medium
+     - The ota parks OUT at VSS while RUN is low, so VCTRL starts from the VCO's slow side.
+     - wake and the power-up benches start from that state
+   * - 24
+     - The co-simulation bridges have fixed levels, so a power ramp reads POR as low below 0.9 V
+       and never tries a random power-up state of the flops.
+     - medium
+     - None in the design. The reset test of the sequencer is to try its unknown states.
+     - seq_reset, not built, listed in signoff/pending
+   * - 25
+     - POR is missing from GATE and READY in the plan.
+     - low
+     - POR clears open asynchronously, so GATE and READY fall with it. A reset while CKV is high
+       cuts that CLK pulse, which only a power failure can do.
+     - tests/test_sequencer.py (power-on reset holds RUN low)
+   * - 26
+     - EN falling in a CKV low phase lets one more CLK pulse out after READY has fallen.
+     - low
+     - None: the last pulse is whole, and READY falls with EN. The README says so.
+     - clean_stop_fall
+   * - 27
+     - The loop model gave the hold node a pole of its own, while PS joins it to VSC each cycle.
+     - low
+     - The loopgain bench now takes one memory of C2 and the hold node shared with C_sw.
+     - loop_margin (loopgain)
+   * - 28
+     - The preset-error budget rests on five mismatch samples at tt.
+     - low
+     - None: the 3 ms row is the real bound, and READY within 2 % holds well beyond ±30 %.
+     - preset_error at every corner, the mismatch wake rows
+   * - 29
+     - The preset buffer's stability is not shown.
+     - low
+     - Not built.
+     - listed in signoff/pending (preset_buffer)

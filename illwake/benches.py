@@ -267,7 +267,7 @@ def trim(setup):
         predicted, _ = predicted_frequencies(setup, figures, capacitances, code)
         code = nearest(predicted)
     codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < CODES]
-    locked = {neighbour: loop.locked_frequency(setup, f"trim_{neighbour}", neighbour) for neighbour in codes}
+    locked = {neighbour: loop.locked_frequency(setup, f"trim_{neighbour}", neighbour, precise=True) for neighbour in codes}
     best = nearest([locked.get(neighbour, math.inf) for neighbour in range(CODES)])
     return {"code": code, "err_pct": abs(100 * (locked[code] / F0 - 1)), "best": int(best == code),
             "f_khz": locked[code] / 1e3, "predicted_khz": predicted[code] / 1e3,
@@ -347,13 +347,14 @@ def loop_margin(setup, figures, capacitances, frequency=F0):
     held = hold + float(np.interp(1e3, ac["time"], ac["cin"]))
     gm = abs(transconductance[0])
     constant = loopgain.constant(gm, output, relative_gain * frequency, figures["vref"], frequency)
-    branch = kept / (kept + switched)
-    sample = held / (held + kept + switched)
-    crossing, margin = loopgain.margin(constant, branch, sample)
+    # PS joins the hold node to VSC until they are equal, so the two keep one memory
+    # of the charge on C2 and the hold node, shared with C_sw each cycle
+    branch = (kept + held) / (kept + held + switched)
+    crossing, margin = loopgain.margin(constant, branch)
     lag = np.degrees(np.interp(crossing * frequency, ac["time"], np.unwrap(np.angle(transconductance)))
                      - np.angle(transconductance[0]))
     return {"gm_ns": gm * 1e9, "cout_pf": output * 1e12, "kvco_pct_per_mv": relative_gain / 10,
-            "branch_share": branch, "hold_share": sample, "loop_k": constant, "f_cross_hz": crossing * frequency,
+            "branch_share": branch, "loop_k": constant, "f_cross_hz": crossing * frequency,
             "ota_lag_deg": lag, "pm_deg": margin + lag}
 
 

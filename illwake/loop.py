@@ -88,23 +88,27 @@ def simulate(setup, name, body, signals, before="", minutes=20, models="", netli
 
 
 # A core run settles within 1.5 ms of RUN at every corner, and its frequency is the mean
-# of the next 0.5 ms, whose halves must agree. It keeps sign-off's reltol of 1e-4, since
-# 1e-3 moved the settled frequency by 0.07 %, and takes trtol = 1 with 50 ns steps, which
-# holds settled 0.25 ms windows within 0.005 % of each other (doc/design_notes.rst, loop).
-CORE_SETTLED = 1.6e-3
-CORE_WINDOW = 0.5e-3
+# of the next 1 ms, whose halves must agree. Halves of 0.25 ms scattered by up to 0.03 %
+# on settled runs (drift_tc at tt, extracted core), which is why the window is 1 ms.
+# Runs for an absolute frequency keep sign-off's reltol of 1e-4, since 1e-3 moved it by
+# 0.07 %. Runs compared with each other (over temperature, supply or code) take 1e-3, whose
+# bias is common to both ends of the comparison. Every run takes trtol = 1 and 50 ns steps
+# (doc/design_notes.rst, loop).
+CORE_SETTLED = 1.5e-3
+CORE_WINDOW = 1e-3
 
 
-def core_deck(code, stop, extra=""):
+def core_deck(code, stop, extra="", precise=False):
     """The analog core alone from the preset, with the trim code given."""
-    return "\n".join([".option trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+    options = ".option trtol=1" if precise else ".option reltol=1e-3 trtol=1"
+    return "\n".join([options, f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
 
 
-def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None):
+def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None, precise=False):
     """Settled CKV frequency of the core from the preset, in Hz."""
     stop = CORE_SETTLED + CORE_WINDOW
-    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, models=models,
+    table = simulate(setup, name, core_deck(code, stop, extra, precise), ["v(ckv)", "i(vdda)"], before, models=models,
                      netlist=netlist)
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
     return measure.settled_frequency(edges, CORE_SETTLED, stop)

@@ -5,8 +5,8 @@
 
 Cycle n moves the control voltage by g_m * T * (VHOLD - VREF) / C_out, which moves the
 frequency by K_vco times that. The branch charges VSC by ISC * T_n, so a frequency error shows
-on VSC as -VREF / f0 per Hz, and VSC keeps a share z = C2 / (C2 + C_sw) of its last error.
-The hold capacitor keeps a share h of its last sample. So the loop gain is
+on VSC as -VREF / f0 per Hz, and VSC keeps a share b of its last error. A hold node that keeps
+a share h of its own adds a second pole. So the loop gain is
 
     L(z) = k * 1 / (z - 1) * (1 - b) / (1 - b / z) * (1 - h) / (1 - h / z),
     k    = g_m * K_vco * VREF / (C_out * f0^2),

@@ -1,0 +1,138 @@
+..
+   ---------------------------------------------------------------------------
+   architecture.rst    blocks, sequencing and loop of the built macro
+   ---------------------------------------------------------------------------
+
+=====================
+illwake architecture
+=====================
+
+1. Design
+=========
+
+A resistive frequency-locked loop forces the equivalent resistance 1/(f·C_sw) of a switched
+capacitor to equal a poly resistor R whose two segments have opposite temperature coefficients.
+The reference bmref feeds equal currents IR into R, giving VREF = IR·R, and ISC into the
+switched node VSC. Each CKV cycle the noc shares C_sw with VSC during P1, samples VSC onto a
+hold capacitor with PS in the last part of P1, and empties C_sw during P2. The ota integrates
+VHOLD − VREF onto C_out, whose voltage VCTRL sets the current-starved ring vco. At lock
+
+  f = (ISC/IR)·(1 − I_leak/ISC) / (R·C_sw(k)·(1 + V_os/VREF)).
+
+A 6-bit thermometer trim sets C_sw(k) = C0·(1+g)^k with g = 0.68 %, C0 being C_fix and the
+switched node's own capacitance. A SystemVerilog sequencer powers the core, presets the loop,
+and releases READY and the gated clock CLK once a fixed count of cycles has passed.
+
+2. Blocks
+=========
+
+The blocks and their ports are listed below. Leaf cells are xschem schematics; rref, scbank
+and ota are also drawn in Magic and simulated extracted.
+
+=========== ============================================== =====================================================
+cell        ports                                          function
+=========== ============================================== =====================================================
+bmref       VDD VSS RUN IR ISC IBOTA IBVCO IBNOC           resistorless beta multiplier near 35 nA a branch, with
+                                                           a start-up kick charged while RUN is low
+rref        VREF VSS                                       61 high_po and 2 xhigh_po segments of 1.41 um in
+                                                           series, about 5.1 MOhm, and C1 of 10 pF
+scbank      VSC VHOLD P1 P1B P2 P2B PS PSB T[62:0] VDD VSS  121 plates of C_fix, 63 top-switched geometric units,
+                                                           C2 of 2.5 pF on VSC, a 2 pF hold capacitor
+ota         INP INN OUT IB RUN PRE IBVCO VDD VSS           PMOS-input folded cascode, gm near 16 nS at tt, C_out
+                                                           near 10.6 pF; while PRE is high a buffer of some
+                                                           40 nA drives OUT to a replica of the vco's control
+                                                           device biased at IBVCO
+vco         VCTRL RUN CKV VDD VSS                          three-stage current-starved ring with a restoring stage
+noc         CK RUN IB P1 P1B P2 P2B PS PSB VDD VSS         two starved delay nodes, each followed by a restoring
+                                                           stage, and plain line drivers
+por         VDD VSS POR                                    power-on reset without static current
+=========== ============================================== =====================================================
+
+The macro illwake_analog adds the por, a kit clock buffer on CKV, a kit AND that gates the
+buffered clock with GATE, and kit buffers on CLK and READY, all at transistor level. In every
+whole-macro bench the sequencer runs through d_cosim with Icarus on one input vector
+{por, en, ckb, trim[5:0]} and one output vector {t[62:0], run, pre, gate, ready}; its input
+bridge switches at VDD/2 with no unknown band.
+
+3. Phases
+=========
+
+With d the delay of one starved node (0.77 to 1.07 us over the corners), CK being CKV:
+
+* P2 falls at once when CK rises, and P1 rises d later.
+* PS rises when CK falls and lasts d, the last d of P1.
+* P1 falls 9 to 12 ns after PS, through an L = 8 um inverter into a 3 x 3 um MIM.
+* P2 rises d after P1 falls.
+
+So the held sample is VSC at the instant P1 opens, within the ramp of VSC over about 10 ns,
+and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out of f. No node
+of the noc has positive feedback that a fast edge can close within one simulator step: each
+restoring stage follows a slow delay node.
+
+4. Loop
+=======
+
+Each cycle moves VCTRL by g_m·T·(VHOLD − VREF)/C_out and the frequency by K_vco times that.
+VSC keeps the share b = C2/(C2 + C_sw) of its last error and VHOLD the share h of its own, so
+the sampled loop gain is
+
+  L(z) = k/(z − 1)·(1 − b)/(1 − b/z)·(1 − h)/(1 − h/z),  k = g_m·K_vco·VREF/(C_out·f0²),
+
+whose 1/(z − 1) holds the integrator and one cycle of sampling delay. The loopgain bench takes
+g_m, C_out, K_vco, C_sw, C2, the hold node and the ota's own phase lag from block benches at
+each corner. With b near 0.30 and h near 0.19, the crossover is 0.9 to 1.2 kHz with 68 to 71
+degrees of margin.
+
+5. Sequence
+===========
+
+The sequencer keeps two flags: a count of CKV rising edges, which ends in settled, and open,
+taken from en && settled on each falling edge of CKV. Its outputs are below.
+
+======== =========================================== ===================================================
+output   equation                                    purpose
+======== =========================================== ===================================================
+RUN      (EN or open) and not POR                    every bias branch on
+PRE      EN and not POR and count < 24              the ota's buffer presets VCTRL
+GATE     open                                        the AND passes CKV to CLK
+READY    EN and open                                 READY pin
+T[62:0]  thermometer of TRIM                         trim units
+======== =========================================== ===================================================
+
+A clear of the count and of the reset synchroniser acts while POR is high, or while EN is low
+and open is low, so a stop completes before the count restarts. The sequence is:
+
+1. EN rises, RUN rises, and bmref starts from its kick.
+2. Two CKV edges release the synchroniser. For 24 counted cycles PRE holds VCTRL at the replica.
+   VSC and VHOLD follow the preset frequency within a few cycles, since C2 is small.
+3. PRE falls and the loop settles to 0.05 % within 0.9 ms.
+4. After 68 counted cycles settled rises, and on the next falling edge of CKV open, GATE and
+   READY rise, in a low phase of CKV.
+5. EN falls: READY falls at once. On the next falling edge of CKV open falls, closing the gate
+   in a low phase, so the last CLK pulse is whole.
+6. RUN then falls, or falls at once if the gate never opened.
+
+POR holds RUN low while VDD ramps, which charges the reference's kick, and clears the
+sequencer. TRIM must be static while EN is high.
+
+6. Changes from the plan
+========================
+
+The plan in the shared architecture, section 11, is built with the differences below, each
+with the run that led to it (doc/design_notes.rst).
+
+* The noc's last stages are plain gates fed by fast edges, not snap stages: two snap designs
+  flipped inside single 100 ns simulator steps (noc notes 11 and 12).
+* The clock gate is an AND, not the kit's latching gate, since GATE changes only in a low
+  phase of CKV (loop note 8).
+* VSC and VHOLD are not precharged to VREF while PRE is high. With C2 at 2.5 pF the branch
+  forgets 70 % of its error each cycle, so both follow the preset frequency within a few
+  cycles, and the loop starts from a correct error.
+* The preset still sets a current: the replica of the control device biased at IBVCO. The
+  preset error is −8 to +19 % over five mismatch samples at tt and +10 % at tt (wake bench),
+  inside the ±30 % budget, and the loop settles from it within 0.9 ms.
+* The trim units are sized on C_fix plus the 0.384 pF that the drawn array puts on the
+  switched node (loop note 9).
+* Frequency-only benches run the analog core alone, with RUN, PRE and the code driven by the
+  bench; the whole macro with the sequencer runs the wake, stop, power-down, power-up and step
+  benches.
