@@ -12,6 +12,6 @@ work=$(mktemp -d)
 git -C "$root" archive HEAD | tar -x -C "$work"
 cd "$work"
 patch -p1 < "$root/tools/duty_skew.patch"
-make netlists seq
+make netlists layout seq
 signoff sim signoff/illwake.toml nocbench --corner tt
 signoff sim signoff/illwake.toml wake --corner tt
