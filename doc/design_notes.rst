@@ -256,15 +256,15 @@ unit's switch sits in the wiring band above its plate. The ota has its input pai
 mirror in ABBA rows with dummies of L = 1 um, and C_out in a row of plates below. Each cell is
 signed off by ``signoff run signoff/CELL.toml`` on its extracted netlist.
 
-The cells measure as below (``signoff run``, figure CELL.area_um2).
+The cells measure as below (``signoff run``, figure CELL.area_um2, and the block rows from ``signoff sim signoff/CELL.toml``, 2026-12-23).
 
 ====== ========== ========= ====== =======================================================
 cell   area (um2) DRC       LVS    row (extracted, tt / slow / fast)
 ====== ========== ========= ====== =======================================================
 rref   50 253     clean     match  R_high/R_xhigh at 27 C: 4.813 / 4.728 / 4.865
-scbank 33 194     clean     match  largest step: 0.649 / 0.646 / 0.650 %
-ota    15 431     clean     match  offset: -0.400 / -0.270 / -0.381 mV
-core   98 878
+scbank 27 494     clean     match  largest step: 0.683 / 0.681 / 0.687 %
+ota    17 092     clean     match  offset: -0.264 / -0.171 / -0.269 mV
+core   94 839
 ====== ========== ========= ====== =======================================================
 
 1. The rref schematic's 20 high_po segments of 914.8 um could not interleave with the two
