@@ -68,7 +68,7 @@ build/seq/illwake_seq.vvp: rtl/illwake_seq.sv rtl/illwake_seq_cosim.sv
 
 loop: netlists layout seq
 	@mkdir -p build
-	signoff sim signoff/illwake.toml wake --corner tt | tee build/loop.log
+	signoff sim signoff/illwake.toml wake --corner tt --samples 0 | tee build/loop.log
 	@grep -o 'f_khz=[^,]*\|i_active_na=[^,]*\|t_ready_ms=[^,]*' build/loop.log | tr '\n' ' '; echo
 
 # ------------------------------------------------------------------------------
@@ -77,7 +77,7 @@ loop: netlists layout seq
 
 test: pytest signoff
 
-pytest:
+pytest: seq
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout seq
