@@ -73,15 +73,15 @@ restoring stage follows a slow delay node.
 =======
 
 Each cycle moves VCTRL by g_m·T·(VHOLD − VREF)/C_out and the frequency by K_vco times that.
-VSC keeps the share b = C2/(C2 + C_sw) of its last error and VHOLD the share h of its own, so
-the sampled loop gain is
+PS joins the hold node to VSC until they are equal, so the two keep the share
+b = (C2 + C_hold)/(C2 + C_hold + C_sw) of their last error, and the sampled loop gain is
 
-  L(z) = k/(z − 1)·(1 − b)/(1 − b/z)·(1 − h)/(1 − h/z),  k = g_m·K_vco·VREF/(C_out·f0²),
+  L(z) = k/(z − 1)·(1 − b)/(1 − b/z),  k = g_m·K_vco·VREF/(C_out·f0²),
 
 whose 1/(z − 1) holds the integrator and one cycle of sampling delay. The loopgain bench takes
 g_m, C_out, K_vco, C_sw, C2, the hold node and the ota's own phase lag from block benches at
-each corner. With b near 0.30 and h near 0.19, the crossover is 0.9 to 1.2 kHz with 68 to 71
-degrees of margin.
+each corner. With b near 0.43, the crossover is 0.9 to 1.2 kHz with 66 to 69 degrees of margin
+at the signed-off corners.
 
 5. Sequence
 ===========
@@ -104,7 +104,8 @@ and open is low, so a stop completes before the count restarts. The sequence is:
 
 1. EN rises, RUN rises, and bmref starts from its kick.
 2. Two CKV edges release the synchroniser. For 24 counted cycles PRE holds VCTRL at the replica.
-   VSC and VHOLD follow the preset frequency within a few cycles, since C2 is small.
+   VSC and VHOLD follow the preset frequency within a few cycles, since C2 is small. While RUN
+   is low the ota parks VCTRL at VSS, the vco's slow side.
 3. PRE falls and the loop settles to 0.05 % within 0.9 ms.
 4. After 68 counted cycles settled rises, and on the next falling edge of CKV open, GATE and
    READY rise, in a low phase of CKV.
@@ -112,8 +113,8 @@ and open is low, so a stop completes before the count restarts. The sequence is:
    in a low phase, so the last CLK pulse is whole.
 6. RUN then falls, or falls at once if the gate never opened.
 
-POR holds RUN low while VDD ramps, which charges the reference's kick, and clears the
-sequencer. TRIM must be static while EN is high.
+POR holds RUN low while VDD ramps, which charges the reference's kick, clears the sequencer
+and clears open, so GATE and READY fall with it. TRIM must be static while EN is high.
 
 6. Changes from the plan
 ========================
