@@ -20,6 +20,7 @@ illwake locked loop, one trim step
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

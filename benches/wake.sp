@@ -20,6 +20,7 @@ illwake wake-up, settled frequency and stop
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -225,6 +225,11 @@ Figures are from schematic simulations of the block's own bench at the corner na
     0.25 ms windows of the same runs wandered up and down by as much (trimrange at slow,
     drift_tc at tt, extracted core), and five of the sign-off's frequency benches failed the
     0.02 % test. Core runs now read a 1 ms window from 1.5 ms.
+11. With 1 ms windows at reltol 1e-3, three core runs of a whole sign-off run still failed the
+    0.02 % test (trimrange at code 63, tt; drift at 70 C, tt; drift_tc at 53 C, fast), with
+    halves differing by 0.021 to 0.025 %. Their 0.25 ms windows wandered by 0.02 to 0.05 %
+    after settling, against 0.003 to 0.014 % for a run at 1e-4 (trim at code 28, tt, same
+    sign-off run). Every core run now keeps sign-off's reltol of 1e-4.
 
 8. Benches
 ==========

@@ -267,7 +267,7 @@ def trim(setup):
         predicted, _ = predicted_frequencies(setup, figures, capacitances, code)
         code = nearest(predicted)
     codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < CODES]
-    locked = {neighbour: loop.locked_frequency(setup, f"trim_{neighbour}", neighbour, precise=True) for neighbour in codes}
+    locked = {neighbour: loop.locked_frequency(setup, f"trim_{neighbour}", neighbour) for neighbour in codes}
     best = nearest([locked.get(neighbour, math.inf) for neighbour in range(CODES)])
     return {"code": code, "err_pct": abs(100 * (locked[code] / F0 - 1)), "best": int(best == code),
             "f_khz": locked[code] / 1e3, "predicted_khz": predicted[code] / 1e3,

@@ -51,7 +51,7 @@ class Setup:
             raise RunError(f"signoff's variables are not all set: {error}") from None
 
 
-def run_text(setup, name, body, before="", minutes=20):
+def run_text(setup, name, body, before="", minutes=30):
     """Run a deck whose .control section prints what is wanted; return ngspice's output."""
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", f".include {setup.netlist}",
@@ -73,7 +73,7 @@ def _ngspice(setup, deck, name, minutes):
     return done.stdout
 
 
-def simulate(setup, name, body, signals, before="", minutes=20, models="", netlist=None):
+def simulate(setup, name, body, signals, before="", minutes=30, models="", netlist=None):
     """Run one deck made of the header, extra models, cells and body; return its table."""
     deck = setup.folder / f"{name}.sp"
     table = setup.folder / f"{name}.txt"
@@ -81,34 +81,30 @@ def simulate(setup, name, body, signals, before="", minutes=20, models="", netli
     deck.write_text("\n".join([
         f"* {name}", before, f".include {setup.header}", models, f".include {netlist or setup.netlist}",
         body,
-        ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {table.name} {' '.join(signals)}", ".endc", ".end", ""]))
     _ngspice(setup, deck, name, minutes)
     return waves.read(table, signals)
 
 
 # A core run settles within 1.5 ms of RUN at every corner, and its frequency is the mean
-# of the next 1 ms, whose halves must agree. Halves of 0.25 ms scattered by up to 0.03 %
-# on settled runs (drift_tc at tt, extracted core), which is why the window is 1 ms.
-# Runs for an absolute frequency keep sign-off's reltol of 1e-4, since 1e-3 moved it by
-# 0.07 %. Runs compared with each other (over temperature, supply or code) take 1e-3, whose
-# bias is common to both ends of the comparison. Every run takes trtol = 1 and 50 ns steps
-# (doc/design_notes.rst, loop).
+# of the next 1 ms, whose halves must agree. Core runs keep sign-off's reltol of 1e-4, with
+# trtol = 1 and 50 ns steps. At 1e-3 the frequency moved by 0.07 % and 0.25 ms windows of
+# settled runs wandered by 0.02 to 0.05 % (doc/design_notes.rst, loop).
 CORE_SETTLED = 1.5e-3
 CORE_WINDOW = 1e-3
 
 
-def core_deck(code, stop, extra="", precise=False):
+def core_deck(code, stop, extra=""):
     """The analog core alone from the preset, with the trim code given."""
-    options = ".option trtol=1" if precise else ".option reltol=1e-3 trtol=1"
-    return "\n".join([options, f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+    return "\n".join([".option trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
 
 
-def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None, precise=False):
+def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None):
     """Settled CKV frequency of the core from the preset, in Hz."""
     stop = CORE_SETTLED + CORE_WINDOW
-    table = simulate(setup, name, core_deck(code, stop, extra, precise), ["v(ckv)", "i(vdda)"], before, models=models,
+    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, models=models,
                      netlist=netlist)
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
     return measure.settled_frequency(edges, CORE_SETTLED, stop)
