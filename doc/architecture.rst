@@ -44,7 +44,8 @@ ota         INP INN OUT IB RUN PRE IBVCO VDD VSS           PMOS-input folded cas
                                                            device biased at IBVCO
 vco         VCTRL RUN CKV VDD VSS                          three-stage current-starved ring with a restoring stage
 noc         CK RUN IB P1 P1B P2 P2B PS PSB VDD VSS         two starved delay nodes, each followed by a restoring
-                                                           stage, and plain line drivers
+                                                           stage, a sample timer of plain gates, and plain line
+                                                           drivers
 por         VDD VSS POR                                    power-on reset without static current
 =========== ============================================== =====================================================
 
@@ -57,17 +58,26 @@ bridge switches at VDD/2 with no unknown band.
 3. Phases
 =========
 
-With d the delay of one starved node (0.77 to 1.07 us over the corners), CK being CKV:
+With d the delay of one starved node and its restoring stage (0.9 to 1.2 us over the corners),
+w the delay of the sample timer, and CK being CKV:
 
 * P2 falls at once when CK rises, and P1 rises d later.
-* PS rises when CK falls and lasts d, the last d of P1.
+* PS rises when CK falls and lasts w, 0.30 to 0.49 us over the corners (nocbench). The timer
+  node D3 ramps from CK falling, and PS ends once D3 comes within a PMOS threshold of VDD.
 * P1 falls 9 to 12 ns after PS, through an L = 8 um inverter into a 3 x 3 um MIM.
-* P2 rises d after P1 falls.
+* P2 rises d after K1, which itself rises d after CK falls.
 
 So the held sample is VSC at the instant P1 opens, within the ramp of VSC over about 10 ns,
-and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out of f. No node
-of the noc has positive feedback that a fast edge can close within one simulator step: each
-restoring stage follows a slow delay node.
+and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out of f. The PS
+width does not quite: while PS is high the hold node follows the ramp of VSC, the ota
+integrates VHOLD over the whole cycle, and so the loop settles on the mean of VHOLD a little
+below the sample. The offset grows with the square of w, and at 0.38 us it is near 0.004 mV
+of the 179 mV sample (standalone noc with bmref and the scbank, tt).
+
+The sample timer keeps its width over the corners because its threshold follows VDD less a
+PMOS threshold, which is lowest where the bias current is lowest. No node of the noc has
+positive feedback that a fast edge can close within one simulator step: each restoring stage
+follows a slow delay node, and the sample timer and its gates have no loop at all.
 
 4. Loop
 =======
