@@ -88,7 +88,7 @@ signoff: netlists layout seq
 	    signoff run $$config || exit 1; \
 	done
 
-# Recorded runs, not part of CI: the loop with the P1 duty skewed by 5 points,
+# Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
 # and the block benches at the crossed corners (doc/crossings.rst)
 duty-skew:
 	tools/duty_skew.sh

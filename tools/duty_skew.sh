@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# duty_skew.sh    loop run with the P1 duty skewed by about 5 points
+# duty_skew.sh    loop run with the P1 duty skewed by about 7 points
 # ------------------------------------------------------------------------------
 # Runs the noc bench and the wake bench at tt on a copy of the committed tree
 # with tools/duty_skew.patch applied. Compare f_khz with the wake run of the
