@@ -116,11 +116,26 @@ Figures are from schematic simulations of the block's own bench at the corner na
 15. With every fix above, the noc ran without an overlap at 100 and 200 ns steps (standalone,
     29 cycles at each corner) and in the loop at 50 and 100 ns steps (core runs at tt, slow and
     fast, 70 cycles each). Every loop bench limits its steps to 100 ns or less.
-16. PS lasts 0.77 to 1.07 us over the corners (nocbench), against the 0.3 to 0.5 us aimed at.
+16. PS lasted 0.77 to 1.07 us over the corners (nocbench), against the 0.3 to 0.5 us aimed at.
     A delay node ramped at sixteen units in place of eight gave 0.42 to 0.93 us, but its
     restoring stage then flipped inside one 100 ns step in 16 of 29 cycles (standalone, tt).
-    The sample switch settles in about 20 ns and the window row, which sets what is sampled,
-    holds at every corner, so the width is left as it is.
+17. More units on D1's rising ramp shortened PS only to 0.53 us at tt, because D1 must still
+    climb to about 1.3 V before its restoring stage trips. PS now ends on a sample timer of its
+    own, D3.
+18. A sensor at an NMOS threshold near the foot of D1 gave 0.33 to 0.67 us, since bias current
+    and threshold both slow the slow corner. D3 is sensed a PMOS threshold below VDD, which is
+    lowest where the bias current is lowest.
+19. Sixteen units on D3 fed from the shared bias rail VBP also slowed D2, stretching P2's delay
+    after P1 from 1.16 to 1.93 us at tt. A 7 x 7 um MIM now holds VBP.
+20. With the sensor's gate loaded by the L = 8 um inverter, the sensed node had to fall to 0.56
+    to 1.0 V, and PS reached 0.53 us at slow. A light sensor now drives two inverters, and PS
+    lasts 0.30 to 0.49 us (nocbench, tt, slow and fast).
+21. The duty-skew patch of the first noc moved the loop by -0.13 %, because it also stretched
+    PS from 0.90 to 2.16 us. While PS is high the hold node follows the rising VSC, and the ota
+    integrates VHOLD over the whole cycle, so the loop settled 0.42 mV under the held sample
+    (standalone, tt). ISC moved only 0.004 % for the 12 mV shift in the mean of VSC (bmref DC
+    run). With PS at 0.38 us and a patch that moves P1's duty alone, the loop moves by
+    -0.0013 % for 6.8 points of duty (`make duty-skew`, tt).
 
 4. Sequencer
 ============

@@ -54,8 +54,8 @@ limits; their figures are in the README's results.
      - With C2 near 4.5 C_sw the ripple on VSC is 28 to 45 mV, so the frequency follows P1 duty
        and non-overlap, which no model input sees.
      - high
-     - PS samples VSC onto a 2 pF hold capacitor in the last part of P1, ending 9 to 12 ns before
-       P1 opens.
+     - PS samples VSC onto a 2 pF hold capacitor in the last 0.30 to 0.49 us of P1, ending 9 to
+       12 ns before P1 opens.
      - nocbench (noc_ps_window and the non-overlap rows), and the recorded `make duty-skew`
        run in the README
    * - 4
@@ -98,7 +98,8 @@ limits; their figures are in the README's results.
        duty and VDD.
      - high
      - PS and P1 fall on the same fast edge, P1 some 10 ns later.
-     - noc_ps_window (0 to 80 ns) at every corner; `make duty-skew`
+     - noc_ps_window (0 to 80 ns) and noc_ps_width (300 to 500 ns) at every corner;
+       `make duty-skew`
    * - 10
      - The non-overlap was 114 ns at fast and 186 ns at slow under the core's loads.
      - high
