@@ -219,5 +219,7 @@ limits; their figures are in the README's results.
    * - 29
      - The preset buffer's stability is not shown.
      - low
-     - Not built.
-     - listed in signoff/pending (preset_buffer)
+     - None needed: the buffer brings VCTRL up from VSS with 0.17 % of overshoot at slow, and a
+       10 nA step into OUT overshoots by 0.26 to 0.31 % over the corners.
+     - presetbench (preset_overshoot, preset_settling, preset_ringing, preset_step_settling)
+       at every corner
