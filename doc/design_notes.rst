@@ -244,7 +244,13 @@ Figures are from schematic simulations of the block's own bench at the corner na
     0.02 % test (trimrange at code 63, tt; drift at 70 C, tt; drift_tc at 53 C, fast), with
     halves differing by 0.021 to 0.025 %. Their 0.25 ms windows wandered by 0.02 to 0.05 %
     after settling, against 0.003 to 0.014 % for a run at 1e-4 (trim at code 28, tt, same
-    sign-off run). Every core run now keeps sign-off's reltol of 1e-4.
+    sign-off run). Every core run then took sign-off's reltol of 1e-4.
+12. At 1e-4 the halves of settled core runs still differed by up to 0.025 % (drift_tc at 53 C,
+    fast), and 0.125 ms windows of one run (trimrange at code 63, tt, extracted) sat 0.03 %
+    rms from a run at 1e-5, against 0.007 % at 3e-5, 0.003 % with chgtol = 1e-15 and 0.04 %
+    with 25 ns steps. Core runs now take reltol 3e-5, which costs 1.46 times the CPU of 1e-4
+    (488 against 335 s of analysis). The wake bench, which runs the whole macro at 1e-3 for
+    6 ms, reads its settled frequency over the last 2 ms in place of 1 ms.
 
 8. Benches
 ==========

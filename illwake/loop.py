@@ -88,16 +88,16 @@ def simulate(setup, name, body, signals, before="", minutes=30, models="", netli
 
 
 # A core run settles within 1.5 ms of RUN at every corner, and its frequency is the mean
-# of the next 1 ms, whose halves must agree. Core runs keep sign-off's reltol of 1e-4, with
-# trtol = 1 and 50 ns steps. At 1e-3 the frequency moved by 0.07 % and 0.25 ms windows of
-# settled runs wandered by 0.02 to 0.05 % (doc/design_notes.rst, loop).
+# of the next 1 ms, whose halves must agree to 0.02 %. At sign-off's reltol of 1e-4 the
+# simulator's own error moved 0.125 ms windows of a settled run by 0.03 % rms, so core runs
+# take 3e-5, which holds them within 0.007 % of a run at 1e-5 (doc/design_notes.rst, loop).
 CORE_SETTLED = 1.5e-3
 CORE_WINDOW = 1e-3
 
 
 def core_deck(code, stop, extra=""):
     """The analog core alone from the preset, with the trim code given."""
-    return "\n".join([".option trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+    return "\n".join([".option reltol=3e-5 trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
 
 

@@ -107,8 +107,12 @@ def cycle_settling(edges, start, final, band, smooth=8):
     return later[smooth + outside[-1] + 1] - start
 
 
-def wake(table, vdd, settle=1e-3, whole=0.8, band=5e-4, lead=0.3e-3):
-    """Figures of one wake-up: EN rises, the loop runs, then EN falls."""
+def wake(table, vdd, settle=2e-3, whole=0.8, band=5e-4, lead=0.3e-3):
+    """Figures of one wake-up: EN rises, the loop runs, then EN falls.
+
+    The settled frequency is the mean of the last 2 ms before EN falls. Halves of 0.5 ms wandered
+    by up to 0.02 % at reltol 1e-3 on settled runs, so the window is as long as the run allows.
+    """
     time, half = table["time"], vdd / 2
     enable_on = first(crossings(time, table["v(en)"], half, True), what="rising EN")
     enable_off = first(crossings(time, table["v(en)"], half, False), enable_on, "falling EN")

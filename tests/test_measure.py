@@ -91,7 +91,7 @@ SETTLE_TAU = 100e-6
 
 def wake_table(early=False, runt=True, drop=False):
     """A wake-up whose loop starts 10 % high at the preset's release and settles with a 100 us time constant."""
-    time = grid(3.2e-3, 10e-9)
+    time = grid(4.6e-3, 10e-9)
     enable_on = 20e-6
     later = np.clip(time - PRESET_END, 0, None)
     frequency = F0 * (1 + PRESET_ERROR * np.exp(-later / SETTLE_TAU))
@@ -101,7 +101,7 @@ def wake_table(early=False, runt=True, drop=False):
     # READY rises 5 us into a low phase, and EN falls a quarter period into a high phase
     low_starts = np.interp(np.arange(np.ceil(phase[time < 2.0e-3][-1]), 200) + 0.5, phase, time)
     ready = low_starts[0] + 5e-6
-    enable_off = np.interp(np.ceil(np.interp(ready + 10 / F0, time, phase)), phase, time) + 0.25 / F0
+    enable_off = np.interp(np.ceil(np.interp(ready + 80 / F0, time, phase)), phase, time) + 0.25 / F0
     en = np.where((time > enable_on) & (time < enable_off), VDD, 0.0)
     clock = np.where(time > ready, loop, 0.0)
     last = np.interp(np.floor(np.interp(enable_off, time, phase)), phase, time)
