@@ -256,3 +256,57 @@ def loopstep(table, vdd, step_at=2.0e-3):
     edges = crossings(table["time"], table["v(xdut.ckv)"], vdd / 2, True)
     return {"overshoot_pct": step_overshoot(edges, step_at),
             "step_pct": 100 * (mean_frequency(edges, edges[-1] - 0.3e-3, edges[-1]) / mean_frequency(edges, step_at - 0.3e-3, step_at) - 1)}
+
+
+def dip(table, vdd, floor=1.62, window=0.5e-3, tolerance=1e-3, band=2.0, least=8):
+    """Figures of a supply dip with READY high: the clock's return, CLK while READY is low, the stop.
+
+    Times after the dip count from VDD regaining its floor. A figure that the run gives no
+    ground for (no CKV edge after the dip, no run of least cycles in band at the end, RUN still
+    high after EN) is left out, not guessed.
+    """
+    time, half = table["time"], vdd / 2
+    level = min(floor, 0.999 * vdd)
+    enable_on = first(crossings(time, table["v(en)"], half, True), what="rising EN")
+    enable_off = first(crossings(time, table["v(en)"], half, False), enable_on, "falling EN")
+    ready = first(crossings(time, table["v(ready)"], half, True), enable_on, "rising READY")
+    dip_start = first(crossings(time, table["v(vdda)"], level, False), ready, "VDD falling below its floor")
+    dip_end = first(crossings(time, table["v(vdda)"], level, True), dip_start, "VDD regaining its floor")
+    if dip_end >= enable_off:
+        raise MeasureError("EN falls before VDD has regained its floor")
+
+    loop_rise = crossings(time, table["v(xdut.ckv)"], half, True)
+    settled = settled_frequency(loop_rise, dip_start - window, dip_start, tolerance)
+    during = (time >= dip_start) & (time <= dip_end)
+    figures = {"dip_v": float(np.min(table["v(vdda)"][during]))}
+
+    # Clock's return
+    back = loop_rise[(loop_rise > dip_end) & (loop_rise < enable_off)]
+    figures["ckv_edges"] = len(back)
+    if len(back):
+        figures["ckv_back_us"] = (back[0] - dip_end) * 1e6
+    if len(back) >= 2:
+        errors = np.abs(100 * (1 / np.diff(back) / settled - 1))
+        outside = np.flatnonzero(errors > band)
+        if not len(outside):
+            figures["relock_us"] = (back[1] - dip_end) * 1e6
+        elif outside[-1] < len(errors) - least:
+            figures["relock_us"] = (back[outside[-1] + 2] - dip_end) * 1e6
+
+    # READY and CLK
+    figures["ready_end"] = int(np.interp(enable_off - 1e-6, time, table["v(ready)"]) > half)
+    clock_rise = crossings(time, table["v(clk)"], half, True)
+    ready_high = np.interp(clock_rise, time, table["v(ready)"]) > half
+    between = (clock_rise > enable_on) & (clock_rise < enable_off)
+    figures["clk_ready_low"] = int(np.sum(between & ~ready_high))
+    after = clock_rise[between & ready_high & (clock_rise > dip_end)]
+    if len(after) >= 2:
+        figures["clk_err_pct"] = float(np.max(np.abs(100 * (1 / np.diff(after) / settled - 1))))
+
+    # Stop after EN falls
+    run_off = crossings(time, table["v(xdut.run)"], half, False)
+    run_off = run_off[run_off > enable_off]
+    figures["run_stops"] = int(len(run_off) > 0)
+    if len(run_off):
+        figures["run_off_us"] = (run_off[0] - enable_off) * 1e6
+    return figures

@@ -11,6 +11,7 @@ from . import measure, waves
 SIGNALS = {"wake": ["v(en)", "v(clk)", "v(ready)", "i(vdda)", "v(xdut.ckv)", "v(xdut.pre)"], "loopstep": ["v(xdut.ckv)"],
            "stop": ["v(en)", "v(clk)", "v(ready)", "v(xdut.run)"],
            "ramp": ["v(vdda)", "v(en)", "v(clk)", "v(ready)", "v(xdut.por)"],
+           "dip": ["v(vdda)", "v(en)", "v(clk)", "v(ready)", "v(xdut.ckv)", "v(xdut.run)"],
            "bmstart": ["v(run)", "i(vir)", "i(visc)", "i(vibota)", "i(vibvco)", "i(vibnoc)", "i(vdd)"]}
 
 

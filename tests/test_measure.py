@@ -385,3 +385,81 @@ def test_stop_without_run_falling_fails():
     table["v(xdut.run)"] = np.full_like(table["time"], VDD)
     with pytest.raises(measure.MeasureError):
         measure.stop(table, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Supply dip
+# ------------------------------------------------------------------------------
+
+DIP_START = 1.0e-3
+DIP_FLOOR = DIP_START + 8e-6 + 0.82 * 3e-6
+CLOCK_BACK = 100e-6
+SLOW = 0.95 * F0
+SLOW_CYCLES = 10
+
+
+def dip_table(comes_back=True, stops=True, early=False):
+    """A clock that stops in a dip at 1 ms, returns 100 us after VDD and runs 5 % slow for ten cycles.
+
+    VDD falls to 0.8 V in 3 us, stays 5 us and returns in 3 us, regaining 1.62 V at DIP_FLOOR.
+    """
+    time = grid(2.0e-3, 10e-9)
+    enable_on, ready, enable_off = 20e-6, 0.3e-3, 1.7e-3
+    supply = np.interp(time, [0, DIP_START, DIP_START + 3e-6, DIP_START + 8e-6, DIP_START + 11e-6, 1],
+                       [VDD, VDD, 0.8, 0.8, VDD, VDD])
+    first_edge = DIP_FLOOR + CLOCK_BACK
+    restart = first_edge - 0.5 / SLOW
+    slow_end = first_edge + SLOW_CYCLES / SLOW
+    frequency = np.where(time < slow_end, SLOW, F0)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    phase -= np.interp(restart, time, phase) - 0.5
+    ckv = np.where(time < DIP_START, square(time, F0, 0.0), 0.0)
+    if comes_back:
+        ckv = np.where(time > restart, np.where(phase % 1.0 < 0.5, VDD, 0.0), ckv)
+    clock = np.where((time > ready) & (time < enable_off), ckv, 0.0)
+    if early:
+        clock[(time > 0.1e-3) & (time < 0.1e-3 + 0.5 / F0)] = VDD
+    run = (time > enable_on) & (time < (enable_off + 20e-6 if stops else np.inf))
+    return {"time": time, "v(vdda)": supply, "v(en)": np.where((time > enable_on) & (time < enable_off), VDD, 0.0),
+            "v(clk)": clock, "v(ready)": np.where((time > ready) & (time < enable_off), supply, 0.0),
+            "v(xdut.ckv)": ckv, "v(xdut.run)": np.where(run, VDD, 0.0)}
+
+
+def test_dip_known_answers():
+    figures = measure.dip(dip_table(), VDD)
+    assert figures["dip_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["ckv_back_us"] == pytest.approx(CLOCK_BACK * 1e6, abs=0.05)
+    slow_end = DIP_FLOOR + CLOCK_BACK + SLOW_CYCLES / SLOW
+    assert figures["relock_us"] == pytest.approx((slow_end + 1 / F0 - DIP_FLOOR) * 1e6, abs=0.05)
+    assert figures["clk_err_pct"] == pytest.approx(5.0, abs=0.05)
+    assert figures["clk_ready_low"] == 0
+    assert figures["ready_end"] == 1
+    assert figures["run_stops"] == 1
+    assert figures["run_off_us"] == pytest.approx(20, abs=0.05)
+
+
+def test_dip_counts_an_edge_while_ready_is_low():
+    assert measure.dip(dip_table(early=True), VDD)["clk_ready_low"] == 1
+
+
+def test_dip_leaves_out_what_never_happened():
+    figures = measure.dip(dip_table(comes_back=False, stops=False), VDD)
+    assert figures["ckv_edges"] == 0
+    assert figures["run_stops"] == 0
+    for name in ("ckv_back_us", "relock_us", "run_off_us", "clk_err_pct"):
+        assert name not in figures
+
+
+def test_dip_without_a_dip_fails():
+    table = dip_table()
+    table["v(vdda)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.dip(table, VDD)
+
+
+def test_dip_with_garbled_supply_fails():
+    # EN falls while VDD is still low
+    table = dip_table()
+    table["v(vdda)"] = np.where(table["time"] > DIP_START, 0.8, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.dip(table, VDD)
