@@ -187,6 +187,18 @@ Figures are from schematic simulations of the block's own bench at the corner na
 4. With two L = 20 um fingers in the start-up comparator (MNT) and one in the kick switch (MNS),
    every operating point at the ss corner failed with NaN node voltages, in bmref alone as in the
    loop. Both are now L = 10 um fingers in series, and the operating point converges at ss.
+5. A supply dip to 0.8 V for 5 us with READY high did not stop the reference: CKV came back
+   25 us after VDD returned and within 2 % after 309 us, while CLK ran up to 5.3 % slow with
+   READY high (dip, tt). A collapse to 0.15 V for 1 ms left it at 0.05 to 0.5 nA at every
+   corner with no power-on reset, and its kick, charged only while RUN is low, never fired
+   again (block runs of bmref).
+6. Current pushed into the core's NMOS gate node from a native device or a PMOS did not start
+   the core, since that node and the triode gate float near 0.2 and 0.35 V in the dead state
+   (block runs, tt). Pulling the PMOS gate node down through the kick switch does start it.
+7. A start-up re-armed by any collapse, through a node charged only by the running core,
+   restarted the reference within 5 us at every corner after the 1 ms collapse (block runs).
+   With it CLK ran 11.8 % off after the 0.8 V dip at fast, against 3.3 % with the kick of the
+   plan, and no run has shown why, so the design keeps the kick.
 
 7. Loop
 =======

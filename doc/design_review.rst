@@ -11,12 +11,14 @@ illwake design review results
 ========
 
 The plan was reviewed three times by reviewers who were given only the specification and the
-plan, and who worked each case by hand. The first review (rows 1 to 7) came before any design.
+plan, and who worked each case from those two documents. The first review (rows 1 to 7) came before any design.
 The second (rows 8 to 18) read the circuit as first built at the typical corner, with block
 simulations of the sampling chain and the loop. The third (rows 19 to 29) read the plan as now
 built, doc/architecture.rst, with no simulation. Each row gives the failing case, its severity,
 the fix in the design or the reason for none, and the run or test that covers it. A row whose
-cover is not built says so, and stands in signoff/pending.
+cover is not built says so, and stands in signoff/pending. The noc's sample timer (section 3
+of doc/architecture.rst) came after the third review and has not been reviewed yet, which
+signoff/pending also lists.
 
 2. Findings
 ===========
@@ -163,9 +165,11 @@ limits; their figures are in the README's results.
        reference falls to its zero-current state and its kick, charged only while RUN is low, never
        fires again. With open high and CKV stopped, EN low can no longer stop RUN or close GATE.
      - high
-     - Not fixed. A continuous start-up in bmref, and a clear of open that does not need CKV, are
-       the fix.
-     - not built, listed in signoff/pending (brownout)
+     - Not fixed. A 0.8 V dip of 5 us leaves the reference running, but CLK runs up to 5.3 %
+       slow for about 0.3 ms with READY high, and a deep collapse stops the reference for good
+       (bmref notes 5 to 7). A start-up re-armed by any collapse and a READY that falls on a dip
+       are the fix.
+     - dip bench (no row yet), listed in signoff/pending (brownout)
    * - 20
      - With the kit's R and C corners stacked, the untrimmed frequency spans 0.80 to 1.30 of f0,
        beyond any 6-bit trim with steps of 0.7 % or less.
