@@ -51,7 +51,7 @@ class Setup:
             raise RunError(f"signoff's variables are not all set: {error}") from None
 
 
-def run_text(setup, name, body, before="", minutes=30):
+def run_text(setup, name, body, before="", minutes=60):
     """Run a deck whose .control section prints what is wanted; return ngspice's output."""
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", f".include {setup.netlist}",
@@ -73,7 +73,7 @@ def _ngspice(setup, deck, name, minutes):
     return done.stdout
 
 
-def simulate(setup, name, body, signals, before="", minutes=30, models="", netlist=None):
+def simulate(setup, name, body, signals, before="", minutes=60, models="", netlist=None):
     """Run one deck made of the header, extra models, cells and body; return its table."""
     deck = setup.folder / f"{name}.sp"
     table = setup.folder / f"{name}.txt"
