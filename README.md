@@ -37,19 +37,41 @@ The macro has the pins below, all in one 1.62 V to 1.98 V domain.
 
 ## 2. Results
 
-RESULTS
+The table below holds the figures of the sign-off run of commit f70478c (`make test` on a clean
+clone on 8 cores, 2026-12-24), with rref, scbank and ota extracted and the other blocks from
+their schematics. That run had not ended when the table was written, so rows whose benches had
+not finished say so. A whole run writes every row, with its status, to
+build/signoff/illwake/spec/table.md. Rows that are not met stand in signoff/pending with their
+figures.
+
+TABLE
 
 ## 3. Loop gain
 
 The loop's sampled gain is estimated from block benches at each corner by the loopgain bench
 (illwake/loopgain.py holds the model, doc/architecture.rst section 4 its equation). The table
-below comes from the same whole run, with rref, scbank and ota extracted.
+below comes from the same run, with rref, scbank and ota extracted.
 
 LOOPGAIN
 
 ## 4. Run time
 
-RUNTIME
+Core runs take reltol 3e-5, since at sign-off's 1e-4 the simulator's own error moved settled
+windows by more than the 0.02 % that the settled-frequency test allows (doc/design_notes.rst,
+loop notes 11 and 12). The analysis times below are as ngspice prints them (`rusage time`) for
+the runs named.
+
+| run | analysis time |
+|---|---|
+| core run of 2.5 ms at tt, reltol 3e-5, trimrange deck at code 63, five other runs on the machine | 488 s |
+| the same deck at reltol 1e-4 | 335 s |
+| core runs of 2.5 ms at reltol 3e-5 inside the sign-off run of f70478c (trim and trimrange, tt, slow, fast) | 598 to 721 s |
+| whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run (tt, slow, fast) | 762 to 796 s |
+
+A 3 ms loop transient at tt therefore costs about 590 s of CPU, against the 90 s aimed at. The
+last whole `.ci/run` that ran to its end, with core runs at 1e-3 and 1e-4, took 3566 s on 8
+cores. With its core runs at 3e-5 a whole run takes longer still, against the 35 minutes aimed
+at. Both stand in signoff/pending (ci_time).
 
 ## 5. Use
 
@@ -61,7 +83,9 @@ Two commands do all the set-up from a clean clone:
 | `make test` | what CI runs: pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 
 Longer runs that are recorded but not part of CI are `make duty-skew` (the loop with P1's duty
-skewed) and `make crossings` (block benches at the crossed corners, doc/crossings.rst).
+skewed) and `make crossings` (block benches at the crossed corners, doc/crossings.rst). The
+duty-skew run moved the loop from 32.82928 to 32.82884 kHz, -0.0013 %, for P1's duty moved from
+47.7 % to 40.9 % (wake at tt, rref, scbank and ota extracted).
 
 The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice with the XSPICE d_cosim
 model and Icarus Verilog's libvvp, xschem, Magic, Icarus Verilog and the sign-off command
