@@ -69,8 +69,7 @@ the runs named.
 | whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run (tt, slow, fast) | 762 to 796 s |
 
 A 3 ms loop transient at tt therefore costs about 590 s of CPU, against the 90 s aimed at. The
-last whole `.ci/run` that ran to its end, with core runs at 1e-3 and 1e-4, took 3566 s on 8
-cores. With its core runs at 3e-5 a whole run takes longer still, against the 35 minutes aimed
+project's last CI run that ran to its end, with core runs at 1e-3 and 1e-4, took 3566 s. With its core runs at 3e-5 a whole run takes longer still, against the 35 minutes aimed
 at. Both stand in signoff/pending (ci_time).
 
 ## 5. Use
