@@ -44,15 +44,78 @@ not finished say so. A whole run writes every row, with its status, to
 build/signoff/illwake/spec/table.md. Rows that are not met stand in signoff/pending with their
 figures.
 
-TABLE
+| row | limit | figure (corner) | unit |
+|---|---|---|---|
+| lock_typical | min 32.113, max 33.423 | 32.83 (tt) | kHz |
+| lock | min 26.214, max 39.322 | 32.46 (fast), 34.09 (slow), 32.83 (tt) | kHz |
+| clock_swing | min 90 | 100 (fast), 100 (slow), 100 (tt) | % of VDD |
+| trim_accuracy | max 0.5 | 0.3165 (fast), 0.0753 (slow), 0.1144 (tt) | % |
+| trim_confirmed | min 1 | 1 (fast), 1 (slow), 1 (tt) |  |
+| trim_up | min 20 | 21.09 (fast), 20.49 (slow), 20.82 (tt) | % |
+| trim_down | min 20 | 21.22 (fast), 20.99 (slow), 21.12 (tt) | % |
+| trim_step | max 0.7 | 0.6889 (fast), 0.6807 (slow), 0.6834 (tt) | % |
+| drift | max 150 | not finished yet in this run | ppm/C |
+| drift_stretch | max 60 | not finished yet in this run | ppm/C |
+| line | max 1 | not finished yet in this run | %/V |
+| active_current | max 350 | 147.5 (tt) | nA |
+| pd_current | max 10 | 1.117 (fast) | nA |
+| pd_outputs_low | max 0.1 | 3.588e-08 (fast), 3.271e-09 (slow), 4.672e-09 (tt) | V |
+| ready_time | max 3 | 2.222 (fast), 2.193 (slow), 2.214 (tt) | ms |
+| no_early_edge | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
+| ready_accuracy | max 2 | 0.3019 (fast), 0.2153 (slow), 0.2655 (tt) | % |
+| clean_stop | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
+| spread | max 0.03 | sigma/mean of 30 samples, not all finished yet in this run | |
+| loop_stability | max 20 | not finished yet in this run | % |
+| bm_startup | max 200 | not finished yet in this run | us |
+| model_match | max 1 | no bench built | % |
+| allan_stretch | max 20 | no bench built | ppm |
+| seq_bench | max 0 | no bench built |  |
+| seq_reset | max 0 | no bench built |  |
+| flow_violations | max 0 | no bench built |  |
+| flow_setup_slow | min 0 | no bench built | ns |
+| flow_setup_fast | min 0 | no bench built | ns |
+| flow_hold_slow | min 0 | no bench built | ns |
+| flow_hold_fast | min 0 | no bench built | ns |
+| drift_standin | max 150 | not finished yet in this run | ppm/C |
+| trim_prediction | min -0.05, max 0.05 | 0.02642 (fast), 0.002644 (slow), 0.01342 (tt) | % |
+| preset_overshoot | max 5 | not finished yet in this run | % |
+| preset_settling | max 350 | not finished yet in this run | us |
+| preset_ringing | max 5 | not finished yet in this run | % |
+| preset_step_settling | max 100 | not finished yet in this run | us |
+| noc_p1_peak | min 90 | not finished yet in this run | % of VDD |
+| noc_p2_peak | min 90 | not finished yet in this run | % of VDD |
+| noc_ps_peak | min 90 | not finished yet in this run | % of VDD |
+| noc_ps_window | min 0, max 80 | not finished yet in this run | ns |
+| noc_ps_width | min 300, max 500 | not finished yet in this run | ns |
+| noc_nonoverlap_rise | min 200 | not finished yet in this run | ns |
+| noc_nonoverlap_fall | min 200 | not finished yet in this run | ns |
+| clean_stop_rise | max 0 | not finished yet in this run |  |
+| clean_stop_fall | max 0 | not finished yet in this run |  |
+| clk_pulses_kept | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
+| por_release | min 0.9 | not finished yet in this run | V |
+| por_static | max 0.1 | not finished yet in this run | nA |
+| loop_margin | min 60 | not finished yet in this run | deg |
+| loop_settling | max 1 | 0.6807 (fast), 0.7533 (slow), 0.7607 (tt) | ms |
+| preset_error | min -30, max 30 | 2.235 (fast), 19.32 (slow), 9.771 (tt) | % |
+| ready_time_margin | max 2.7 | 2.222 (fast), 2.193 (slow), 2.214 (tt) | ms |
+| ready_accuracy_margin | max 2 | 0.1608 (fast), 0.1332 (slow), 0.1495 (tt) | % |
+| wake_mismatch_time | max 3 | not finished yet in this run | ms |
+| wake_mismatch_accuracy | max 2 | not finished yet in this run | % |
+| wake_mismatch_early | max 0 | not finished yet in this run |  |
+| ramp_ready_high | max 3 | not finished yet in this run | ms |
+| ramp_early_high | max 0 | not finished yet in this run |  |
+| ramp_ready_once | min 1, max 1 | not finished yet in this run |  |
+| ramp_ready_low | max 3 | not finished yet in this run | ms |
+| ramp_early_low | max 0 | not finished yet in this run |  |
 
 ## 3. Loop gain
 
 The loop's sampled gain is estimated from block benches at each corner by the loopgain bench
 (illwake/loopgain.py holds the model, doc/architecture.rst section 4 its equation). The table
-below comes from the same run, with rref, scbank and ota extracted.
-
-LOOPGAIN
+below would come from the same run, whose loopgain bench had not finished when this was
+written. In the sign-off run of 2026-12-23 (commit 390f8d8, same ota, scbank and vco), the
+sampled loop had 66.3, 68.7 and 67.2 degrees of phase margin at fast, slow and tt, crossing
+over at 1.2, 0.91 and 1.07 kHz.
 
 ## 4. Run time
 
