@@ -47,6 +47,11 @@ def settled_frequency(edges, start, stop, tolerance=2e-4, least=8):
     return mean_frequency(edges, start, stop, least)
 
 
+def cycle_errors_pct(edges, reference):
+    """Each cycle's frequency between successive edges against the reference, in %."""
+    return 100 * (1 / np.diff(edges) / reference - 1)
+
+
 def worst(values, key=abs):
     """The value with the largest key, keeping its sign."""
     values = list(values)
@@ -126,11 +131,11 @@ def wake(table, vdd, settle=2e-3, whole=0.8, band=5e-4, lead=0.3e-3):
     running = clock_rise[(clock_rise > ready) & (clock_rise < enable_off)]
     if len(running) < 2:
         raise MeasureError("fewer than two CLK cycles after READY")
-    errors = [100 * (1 / period / settled - 1) for period in np.diff(running)]
+    errors = cycle_errors_pct(running, settled)
     leading = loop_rise[(loop_rise > ready - lead) & (loop_rise < ready)]
     if len(leading) < 2:
         raise MeasureError("fewer than two CKV cycles in the margin ahead of READY")
-    lead_errors = [100 * (1 / period / settled - 1) for period in np.diff(leading)]
+    lead_errors = cycle_errors_pct(leading, settled)
     passed = np.sum((loop_rise > ready) & (loop_rise < enable_off))
     delivered = np.sum((clock_rise > ready) & (clock_rise < enable_off + 1e-6))
     preset = mean_frequency(loop_rise, preset_end - 4.5 / settled, preset_end, 3)
@@ -286,7 +291,7 @@ def dip(table, vdd, floor=1.62, window=0.5e-3, tolerance=1e-3, band=2.0, least=8
     if len(back):
         figures["ckv_back_us"] = (back[0] - dip_end) * 1e6
     if len(back) >= 2:
-        errors = np.abs(100 * (1 / np.diff(back) / settled - 1))
+        errors = np.abs(cycle_errors_pct(back, settled))
         outside = np.flatnonzero(errors > band)
         if not len(outside):
             figures["relock_us"] = (back[1] - dip_end) * 1e6
@@ -301,7 +306,7 @@ def dip(table, vdd, floor=1.62, window=0.5e-3, tolerance=1e-3, band=2.0, least=8
     figures["clk_ready_low"] = int(np.sum(between & ~ready_high))
     after = clock_rise[between & ready_high & (clock_rise > dip_end)]
     if len(after) >= 2:
-        figures["clk_err_pct"] = float(np.max(np.abs(100 * (1 / np.diff(after) / settled - 1))))
+        figures["clk_err_pct"] = float(np.max(np.abs(cycle_errors_pct(after, settled))))
 
     # Stop after EN falls
     run_off = crossings(time, table["v(xdut.run)"], half, False)
