@@ -129,13 +129,15 @@ Figures are from schematic simulations of the block's own bench at the corner na
     after P1 from 1.16 to 1.93 us at tt. A 7 x 7 um MIM now holds VBP.
 20. With the sensor's gate loaded by the L = 8 um inverter, the sensed node had to fall to 0.56
     to 1.0 V, and PS reached 0.53 us at slow. A light sensor now drives two inverters, and PS
-    lasts 0.30 to 0.49 us (nocbench, tt, slow and fast).
+    lasts 0.30 to 0.49 us (nocbench, tt, slow and fast, noc schematic, scbank and rref
+    extracted).
 21. The duty-skew patch of the first noc moved the loop by -0.13 %, because it also stretched
     PS from 0.90 to 2.16 us. While PS is high the hold node follows the rising VSC, and the ota
     integrates VHOLD over the whole cycle, so the loop settled 0.42 mV under the held sample
-    (standalone, tt). ISC moved only 0.004 % for the 12 mV shift in the mean of VSC (bmref DC
+    (standalone noc with bmref and the scbank, tt, schematic). ISC moved only 0.004 % for the 12 mV shift in the mean of VSC (bmref DC
     run). With PS at 0.38 us and a patch that moves P1's duty alone, the loop moves by
-    -0.0013 % for 6.8 points of duty (`make duty-skew`, tt).
+    -0.0013 % for 6.8 points of duty (`make duty-skew`, tt, rref, scbank and ota
+    extracted).
 
 4. Sequencer
 ============
@@ -189,14 +191,14 @@ Figures are from schematic simulations of the block's own bench at the corner na
    loop. Both are now L = 10 um fingers in series, and the operating point converges at ss.
 5. A supply dip to 0.8 V for 5 us with READY high did not stop the reference: CKV came back
    25 us after VDD returned and within 2 % after 309 us, while CLK ran up to 5.3 % slow with
-   READY high (dip, tt). A collapse to 0.15 V for 1 ms left it at 0.05 to 0.5 nA at every
+   READY high (dip, tt, rref, scbank and ota extracted). A collapse to 0.15 V for 1 ms left it at 0.05 to 0.5 nA at every
    corner with no power-on reset, and its kick, charged only while RUN is low, never fired
-   again (block runs of bmref).
+   again (block runs of bmref, schematic).
 6. Current pushed into the core's NMOS gate node from a native device or a PMOS did not start
    the core, since that node and the triode gate float near 0.2 and 0.35 V in the dead state
-   (block runs, tt). Pulling the PMOS gate node down through the kick switch does start it.
+   (block runs, tt, schematic). Pulling the PMOS gate node down through the kick switch does start it.
 7. A start-up re-armed by any collapse, through a node charged only by the running core,
-   restarted the reference within 5 us at every corner after the 1 ms collapse (block runs).
+   restarted the reference within 5 us at every corner after the 1 ms collapse (block runs, schematic).
    With it CLK ran 11.8 % off after the 0.8 V dip at fast, against 3.3 % with the kick of the
    plan, and no run has shown why, so the design keeps the kick.
 

@@ -126,7 +126,7 @@ the runs named.
 
 | run | analysis time |
 |---|---|
-| core run of 2.5 ms at tt, reltol 3e-5, trimrange deck at code 63, five other runs on the machine | 488 s |
+| core run of 2.5 ms at tt, reltol 3e-5, trimrange deck at code 63, rref, scbank and ota extracted, five other runs on the machine | 488 s |
 | the same deck at reltol 1e-4 | 335 s |
 | core runs of 2.5 ms at reltol 3e-5 inside the sign-off run of f70478c (trim and trimrange, tt, slow, fast) | 598 to 721 s |
 | whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run (tt, slow, fast) | 762 to 796 s |
