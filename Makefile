@@ -2,6 +2,10 @@
 # Makefile    builds, loop run and tests of illwake
 # ------------------------------------------------------------------------------
 
+# A bench piped into tee must still fail the target
+SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 PYTHON_EXE ?= $(PYTHON)
@@ -14,7 +18,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/layout_%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit clean
 
 all: loop
 
@@ -89,12 +93,23 @@ signoff: netlists layout seq
 	done
 
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
-# and the block benches at the crossed corners (doc/crossings.rst)
+# the block benches at the crossed corners (corner crossings), the supply dip
+# with READY high, and the loop drift on the kit's own resistors, at each corner
 duty-skew:
 	tools/duty_skew.sh
 
 crossings: netlists layout
 	signoff run tools/crossings.toml | tee build/crossings.log
+
+dip: netlists layout seq
+	@for corner in tt slow fast; do \
+	    signoff sim tools/dip.toml dip --corner $$corner || exit 1; \
+	done | tee build/dip.log
+
+drift-kit: netlists layout
+	@for corner in tt slow fast; do \
+	    signoff sim tools/drift_kit.toml drift --corner $$corner || exit 1; \
+	done | tee build/drift_kit.log
 
 clean:
 	rm -rf build

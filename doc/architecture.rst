@@ -72,7 +72,10 @@ and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out 
 width does not quite: while PS is high the hold node follows the ramp of VSC, the ota
 integrates VHOLD over the whole cycle, and so the loop settles on the mean of VHOLD a little
 below the sample. The offset grows with the square of w, and at 0.38 us it is near 0.004 mV
-of the 179 mV sample (standalone noc with bmref and the scbank, tt).
+of the 179 mV sample (standalone noc with bmref and the scbank, tt). Two fixed shifts come on
+top of it: VSC still ramps during the 9 to 12 ns from PS to P1, and PS injects charge into the
+hold node as it falls. Both are inside every loop run and inside the trim bench's branch deck,
+which clocks the real noc and scbank, so the computed code carries them.
 
 The sample timer keeps its width over the corners because its threshold follows VDD less a
 PMOS threshold, which is lowest where the bias current is lowest. No node of the noc has
@@ -130,15 +133,15 @@ and clears open, so GATE and READY fall with it. TRIM must be static while EN is
 ========================
 
 The plan in the shared architecture, section 11, is built with the differences below, each
-with the run that led to it (doc/design_notes.rst).
+with the run that led to it in the design notes.
 
 * The noc's last stages are plain gates fed by fast edges, not snap stages: two snap designs
   flipped inside single 100 ns simulator steps (noc notes 11 and 12).
 * The clock gate is an AND, not the kit's latching gate, since GATE changes only in a low
   phase of CKV (loop note 8).
-* VSC and VHOLD are not precharged to VREF while PRE is high. With C2 at 2.5 pF the branch
-  forgets 70 % of its error each cycle, so both follow the preset frequency within a few
-  cycles, and the loop starts from a correct error.
+* VSC and VHOLD are not precharged to VREF while PRE is high. The branch keeps the share b
+  of its error each cycle, near 0.43 (section 4), so both follow the preset frequency within a
+  few cycles, and the loop starts from a correct error.
 * The preset still sets a current: the replica of the control device biased at IBVCO. The
   preset error is −8 to +19 % over five mismatch samples at tt and +10 % at tt (wake bench),
   inside the ±30 % budget, and the loop settles from it within 0.9 ms.
@@ -147,3 +150,10 @@ with the run that led to it (doc/design_notes.rst).
 * Frequency-only benches run the analog core alone, with RUN, PRE and the code driven by the
   bench; the whole macro with the sequencer runs the wake, stop, power-down, power-up and step
   benches.
+* Drift is run on transistors with the core extracted, as the loop at 0, 18, 35, 53 and 70 C
+  at each corner, on the run-time copy of xhigh_po that carries its model-card coefficients.
+  The same runs on the kit's own xhigh_po, which ngspice leaves flat over temperature, read a
+  figure known to be wrong. They run outside CI (``make drift-kit``), and the kit-run drift
+  row stays open with a reason that starts with "tool:". With both sets in CI a whole run did
+  not end within CI's two hours (loop note 14).
+* The supply-dip bench runs outside CI (``make dip``), since it has no row yet.

@@ -265,6 +265,26 @@ Figures are from schematic simulations of the block's own bench at the corner na
     with 25 ns steps. Core runs now take reltol 3e-5, which costs 1.46 times the CPU of 1e-4
     (488 against 335 s of analysis). The wake bench, which runs the whole macro at 1e-3 for
     6 ms, reads its settled frequency over the last 2 ms in place of 1 ms.
+13. Core runs at 3e-5 made a whole sign-off run near two hours, and CI stopped it at its
+    limit. The charge tolerance, more than reltol, sets the simulator's error here: at the
+    default chgtol of 1e-14 C the LTE test is loose on nodes of a few pF. The 0.125 ms windows
+    of a settled run scatter about their own mean, against a run at 1e-5, by 0.0275 % at 1e-4,
+    0.0052 % at 3e-5, 0.0016 % at 1e-4 with chgtol = 1e-15 and steps up to 200 ns, and 0.0005 %
+    with 1e-16 (trimrange deck at code 63, tt, extracted; 335, 488, 488 and 610 s of analysis
+    with up to eight runs on the machine). The means of these four sat within 0.013 % of the
+    1e-5 run's.
+    Reltol 2e-4 or 1e-3, or the trapezoidal method, scattered by 0.03 to 0.36 % whatever
+    chgtol was. Core runs now take reltol 1e-4, chgtol 1e-15 and steps up to 200 ns, which
+    costs what 3e-5 did. Of each cycle's 2000 or so time points, 1900 fall on the noc's and
+    the vco's edges, in steps under 1 ns, so longer steps elsewhere save little.
+14. A core run costs about 750 s of analysis inside a whole sign-off run, and with 54 of them
+    and the whole-macro benches the CI run of that configuration did not end within its two
+    hours. Fifteen of the 54 ran the loop on the kit's own xhigh_po, whose figure ngspice's
+    flat resistor makes wrong, so they left CI for ``make drift-kit``. Core runs near the
+    default code now read 1.25 to 2.0 ms, where the halves of each of 21 such runs of that
+    sign-off run (trim, drift, line and trimrange at code 28, reltol 3e-5) agreed within
+    0.015 %. Code 63 keeps 1.5 to 2.5 ms, since over the shorter window it still rang by up to
+    0.019 %. The dip bench, which has no row, left CI for ``make dip``.
 
 8. Benches
 ==========

@@ -14,11 +14,10 @@ The plan was reviewed three times by reviewers who were given only the specifica
 plan, and who worked each case from those two documents. The first review (rows 1 to 7) came before any design.
 The second (rows 8 to 18) read the circuit as first built at the typical corner, with block
 simulations of the sampling chain and the loop. The third (rows 19 to 29) read the plan as now
-built, doc/architecture.rst, with no simulation. Each row gives the failing case, its severity,
-the fix in the design or the reason for none, and the run or test that covers it. A row whose
-cover is not built says so, and stands in signoff/pending. The noc's sample timer (section 3
-of doc/architecture.rst) came after the third review and has not been reviewed yet, which
-signoff/pending also lists.
+built, the illwake architecture, with no simulation. The fourth (rows 30 to 37) read the plan again
+after the noc's sample timer changed its section 3, also with no simulation. Each row gives
+the failing case, its severity, the fix in the design or the reason for none, and the run or
+test that covers it. A row whose cover is not built says so, and stands in signoff/pending.
 
 2. Findings
 ===========
@@ -113,7 +112,7 @@ limits; their figures are in the README's results.
      - high
      - C2 cut to 2.5 pF, so VSC and VHOLD follow the preset frequency within a few cycles. The
        ota's gm doubled, for 0.9 to 1.2 kHz of crossover. VSC and VHOLD are not precharged to
-       VREF, and the preset still sets a current (doc/architecture.rst, section 6).
+       VREF, and the preset still sets a current (architecture, section 6).
      - loop_margin (loopgain), loop_settling and preset_error at every corner, the mismatch
        wake rows; preset_tracking stands in signoff/pending
    * - 12
@@ -176,7 +175,7 @@ limits; their figures are in the README's results.
      - medium
      - None in the circuit: the signed-off corners cross R and C, as the plan states, and the
        default code is 28. The crossings bench runs the passives against the transistors.
-     - `make crossings` (doc/crossings.rst)
+     - `make crossings` (corner crossings, section 3)
    * - 21
      - Drift and spread terms that trim cannot remove (the tc2 of both resistors, the ISC/IR
        mirror's mismatch, the offset against a VREF that moves with temperature) have no budget.
@@ -227,3 +226,59 @@ limits; their figures are in the README's results.
        10 nA step into OUT overshoots by 0.26 to 0.31 % over the corners.
      - presetbench (preset_overshoot, preset_settling, preset_ringing, preset_step_settling)
        at every corner
+   * - 30
+     - RUN falls a few ns after CKV falls, inside the PS window, and the timer node D3 is left
+       floating through a long power-down, so a gate on it draws current at fast.
+     - high
+     - None needed. RUN low clears D3, D1 and D2 to VSS through their own switches and holds
+       PS, P1 and P2 low, with no bias needed.
+     - pd (pd_current and pd_outputs_low), stop_rise and stop_fall at every corner
+   * - 31
+     - The timer's ramp into a gate adds current that the plan does not budget.
+     - medium
+     - None needed. The active current holds with it.
+     - active_current (wake, tt)
+   * - 32
+     - The timer's threshold follows VDD, so the PS width w grows with supply, and it is shown
+       only at the signed-off corners.
+     - low
+     - None yet. w reaches f only through a small second-order term, and the non-overlap
+       keeps more than 0.85 us at the crossings.
+     - noc_ps_width at every corner. At the crossings w falls to 295.7 ns at ff, 1.62 V and
+       70 C (``make crossings``, corner crossings, section 3), and over five fixed-seed mismatch
+       samples at tt it spans 278 to 568 ns (nocbench), both listed in signoff/pending
+       (ps_width_spread)
+   * - 33
+     - Section 3 named the smallest of the fixed frequency shifts and left out VSC's ramp in
+       the 9 to 12 ns from PS to P1 and the charge PS injects into the hold node.
+     - low
+     - Section 3 now names both. The trim bench's branch deck clocks the real noc and scbank,
+       so the computed code carries them.
+     - trim_prediction and trim_accuracy at every corner
+   * - 34
+     - PS's end and P1's opening are ordered at the noc's outputs, not at the switch gates, and
+       mismatch could reverse them.
+     - low
+     - None. The extracted scbank carries wire capacitance and no wire resistance, so its
+       gates see the noc's outputs.
+     - noc_ps_window at every corner on the loaded bench, and noc_ps_window_mismatch over five
+       fixed-seed samples at tt
+   * - 35
+     - P1 might dip at CK's falling edge if it combined a CK term and a PS term racing on it.
+     - low
+     - None needed. P1 is pulled down only by EBD, which follows PS's end, and by RUN low, so
+       no CK term acts on it.
+     - cells/noc.sch (P1's inputs), nocbench (P1 peak)
+   * - 36
+     - Section 6 said the branch forgets 70 % of its error each cycle, while section 4 keeps
+       the share b near 0.43.
+     - low
+     - Section 6 now gives b.
+     - loopgain (branch_share)
+   * - 37
+     - A CKV above 1/(4d), some 200 kHz, never lets P2 rise, so VHOLD climbs and the loop
+       drives the vco faster still and stays there.
+     - low
+     - None yet. No event in the plan brings CKV near that range.
+     - Not covered. No bench starts the loop above that frequency, listed in signoff/pending
+       (false_lock)

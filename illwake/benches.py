@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -79,18 +80,23 @@ def with_tc_copy(cells):
     return cells
 
 
+def at_temperature(setup, temperature, coefficients=False):
+    """The setup at one temperature, with the resistor copy if asked."""
+    moved = replace(setup, temp=float(temperature), extra=f".temp {temperature}")
+    if coefficients:
+        netlist = setup.folder / f"cells_tc_{temperature}.spice"
+        netlist.write_text(with_tc_copy(setup.netlist.read_text()))
+        models = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{TC_COPY}",
+                        xhigh_with_coefficients(temperature))
+        moved = replace(moved, netlist=netlist, models=models)
+    return moved
+
+
 def drift(setup, coefficients=False):
     frequencies = []
     for temperature in TEMPERATURES:
         name = f"drift_{'tc_' if coefficients else ''}{temperature}"
-        models, netlist = "", None
-        if coefficients:
-            models = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{TC_COPY}",
-                            xhigh_with_coefficients(temperature))
-            netlist = setup.folder / f"{name}_cells.spice"
-            netlist.write_text(with_tc_copy(setup.netlist.read_text()))
-        frequencies.append(loop.locked_frequency(setup, name, DEFAULT_CODE, extra=f".temp {temperature}",
-                                                 models=models, netlist=netlist))
+        frequencies.append(loop.locked_frequency(at_temperature(setup, temperature, coefficients), name, DEFAULT_CODE))
     figures = {f"f_{temperature}_khz": frequency / 1e3 for temperature, frequency in zip(TEMPERATURES, frequencies)}
     figures["tc_ppm"] = measure.box_tc_ppm(TEMPERATURES, frequencies)
     return figures
@@ -141,7 +147,8 @@ def steps_pct(capacitances):
 
 def trimrange(setup):
     steps = steps_pct(bank_capacitances(setup))
-    low, middle, high = (loop.locked_frequency(setup, f"trimrange_{code}", code) for code in (63, DEFAULT_CODE, 0))
+    low = loop.locked_frequency(setup, "trimrange_63", 63, record=loop.CORE_RECORD_SLOWEST)
+    middle, high = (loop.locked_frequency(setup, f"trimrange_{code}", code) for code in (DEFAULT_CODE, 0))
     return {"step_max_pct": measure.worst(steps), "step_min_pct": min(steps),
             "up_pct": 100 * (high / middle - 1), "down_pct": 100 * (1 - low / middle),
             "f0_khz": high / 1e3, "f28_khz": middle / 1e3, "f63_khz": low / 1e3}

@@ -41,6 +41,8 @@ class Setup:
     vdd: float
     temp: float
     environment: dict = field(default_factory=dict)
+    models: str = ""
+    extra: str = ""
 
     @classmethod
     def from_environment(cls):
@@ -54,8 +56,8 @@ class Setup:
 def run_text(setup, name, body, before="", minutes=60):
     """Run a deck whose .control section prints what is wanted; return ngspice's output."""
     deck = setup.folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", f".include {setup.netlist}",
-                                body, ".end", ""]))
+    deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", setup.models,
+                                f".include {setup.netlist}", setup.extra, body, ".end", ""]))
     return _ngspice(setup, deck, name, minutes)
 
 
@@ -73,13 +75,13 @@ def _ngspice(setup, deck, name, minutes):
     return done.stdout
 
 
-def simulate(setup, name, body, signals, before="", minutes=60, models="", netlist=None):
-    """Run one deck made of the header, extra models, cells and body; return its table."""
+def simulate(setup, name, body, signals, before="", minutes=60):
+    """Run one deck made of the header, the setup's models, cells and lines, and the body; return its table."""
     deck = setup.folder / f"{name}.sp"
     table = setup.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     deck.write_text("\n".join([
-        f"* {name}", before, f".include {setup.header}", models, f".include {netlist or setup.netlist}",
+        f"* {name}", before, f".include {setup.header}", setup.models, f".include {setup.netlist}", setup.extra,
         body,
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {table.name} {' '.join(signals)}", ".endc", ".end", ""]))
@@ -87,24 +89,25 @@ def simulate(setup, name, body, signals, before="", minutes=60, models="", netli
     return waves.read(table, signals)
 
 
-# A core run settles within 1.5 ms of RUN at every corner, and its frequency is the mean
-# of the next 1 ms, whose halves must agree to 0.02 %. At sign-off's reltol of 1e-4 the
-# simulator's own error moved 0.125 ms windows of a settled run by 0.03 % rms, so core runs
-# take 3e-5, which holds them within 0.007 % of a run at 1e-5 (doc/design_notes.rst, loop).
-CORE_SETTLED = 1.5e-3
-CORE_WINDOW = 1e-3
+# A core run is read over a window that opens once the loop has settled from the preset,
+# and the window's halves must agree to 0.02 %. Near the default code the loop is within
+# 0.015 % by 1.25 ms at every corner; at code 63, the slowest, it rings until 1.5 ms. The
+# charge tolerance sets the simulator's own error: at its default of 1e-14 C, 0.125 ms
+# windows of a settled run scatter by 0.03 %, and at 1e-15 C by 0.002 % (design notes,
+# loop).
+CORE_RECORD = (1.25e-3, 2.0e-3)
+CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
 
 def core_deck(code, stop, extra=""):
     """The analog core alone from the preset, with the trim code given."""
-    return "\n".join([".option reltol=3e-5 trtol=1", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
-                      inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 50n", ".save v(ckv) i(vdda)"])
+    return "\n".join([".option trtol=1 chgtol=1e-15", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+                      inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 200n", ".save v(ckv) i(vdda)"])
 
 
-def locked_frequency(setup, name, code, before="", extra="", models="", netlist=None):
-    """Settled CKV frequency of the core from the preset, in Hz."""
-    stop = CORE_SETTLED + CORE_WINDOW
-    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, models=models,
-                     netlist=netlist)
+def locked_frequency(setup, name, code, before="", extra="", record=CORE_RECORD):
+    """Settled CKV frequency of the core from the preset, read over the window record, in Hz."""
+    settled, stop = record
+    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before)
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
-    return measure.settled_frequency(edges, CORE_SETTLED, stop)
+    return measure.settled_frequency(edges, settled, stop)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -94,3 +95,33 @@ def test_tc_copy_replaces_fixed_width_and_plain_resistors():
 def test_tc_copy_without_a_resistor_fails():
     with pytest.raises(loop.RunError):
         benches.with_tc_copy("xc a b 0 sky130_fd_pr__res_high_po_1p41 l=9\n")
+
+
+def setup_in(folder, cells):
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    return loop.Setup(folder, folder / "header.spice", netlist, 1.8, 27.0)
+
+
+def test_temperature_setup_keeps_the_kit_netlist(tmp_path):
+    at = benches.at_temperature(setup_in(tmp_path, "xa a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=9\n"), 70)
+    assert at.temp == 70 and at.extra == ".temp 70"
+    assert at.netlist == tmp_path / "cells.spice" and at.models == ""
+
+
+def test_temperature_setup_with_copy_uses_its_netlist_and_models(tmp_path):
+    at = benches.at_temperature(setup_in(tmp_path, "xa a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=9\n"), 0, True)
+    assert benches.TC_COPY in at.netlist.read_text()
+    assert at.netlist == tmp_path / "cells_tc_0.spice"
+    assert re.search(rf"(?m)^\.subckt\s+{benches.TC_COPY}\b", at.models)
+    assert "sky130_fd_pr__res_xhigh_po" not in re.findall(r"(?m)^\.subckt\s+(\S+)", at.models)
+
+
+def test_decks_carry_the_setup_models_and_lines(tmp_path, monkeypatch):
+    setup = replace(setup_in(tmp_path, ""), models="* copied models", extra=".temp 53")
+    monkeypatch.setattr(loop, "_ngspice", lambda setup, deck, name, minutes: "")
+    loop.run_text(setup, "probe", "* body")
+    lines = (tmp_path / "probe.sp").read_text().split("\n")
+    header, models, cells, extra, body = (lines.index(line) for line in (
+        f".include {setup.header}", "* copied models", f".include {setup.netlist}", ".temp 53", "* body"))
+    assert header < models < cells < extra < body

@@ -19,8 +19,9 @@ is used.
 ```
 
 At lock the held sample of VSC equals VREF, so f = (ISC/IR) / (R · C_sw(k) · (1 + V_os/VREF)).
-The blocks, phases, loop and sequence are described in doc/architecture.rst, the review of that
-plan in doc/design_review.rst, and every design failure met on the way in doc/design_notes.rst.
+The blocks, phases, loop and sequence are described in the illwake architecture, the review of
+that plan in the illwake design review results, and every design failure met on the way in the
+illwake design notes, all three in doc/.
 
 ## 1. Pins
 
@@ -111,7 +112,7 @@ figures.
 ## 3. Loop gain
 
 The loop's sampled gain is estimated from block benches at each corner by the loopgain bench
-(illwake/loopgain.py holds the model, doc/architecture.rst section 4 its equation). The table
+(illwake/loopgain.py holds the model, section 4 of the architecture its equation). The table
 below would come from the same run, whose loopgain bench had not finished when this was
 written. In the sign-off run of 2026-12-23 (commit 390f8d8, same ota, scbank and vco), the
 sampled loop had 66.3, 68.7 and 67.2 degrees of phase margin at fast, slow and tt, crossing
@@ -119,21 +120,24 @@ over at 1.2, 0.91 and 1.07 kHz.
 
 ## 4. Run time
 
-Core runs take reltol 3e-5, since at sign-off's 1e-4 the simulator's own error moved settled
-windows by more than the 0.02 % that the settled-frequency test allows (doc/design_notes.rst,
-loop notes 11 and 12). The analysis times below are as ngspice prints them (`rusage time`) for
-the runs named.
+Core runs take sign-off's reltol of 1e-4 with a charge tolerance of 1e-15 C, since at the
+default 1e-14 C the simulator's own error moved 0.125 ms windows of a settled run by 0.03 %,
+more than the 0.02 % that the settled-frequency test allows (design notes, loop notes 11 to
+14). The analysis times below are as ngspice prints them (`rusage time`) for the runs named.
 
 | run | analysis time |
 |---|---|
-| core run of 2.5 ms at tt, reltol 3e-5, trimrange deck at code 63, rref, scbank and ota extracted, five other runs on the machine | 488 s |
-| the same deck at reltol 1e-4 | 335 s |
+| core run of 2.5 ms at tt, trimrange deck at code 63, rref, scbank and ota extracted, reltol 1e-4 and chgtol 1e-15, seven other runs on the machine | 488 s |
+| the same deck at reltol 3e-5 and the default chgtol, five other runs | 488 s |
+| the same deck at reltol 1e-4 and the default chgtol, five other runs | 335 s |
 | core runs of 2.5 ms at reltol 3e-5 inside the sign-off run of f70478c (trim and trimrange, tt, slow, fast) | 598 to 721 s |
 | whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run (tt, slow, fast) | 762 to 796 s |
 
-A 3 ms loop transient at tt therefore costs about 590 s of CPU, against the 90 s aimed at. The
-project's last CI run that ran to its end, with core runs at 1e-3 and 1e-4, took 3566 s. With its core runs at 3e-5 a whole run takes longer still, against the 35 minutes aimed
-at. Both stand in signoff/pending (ci_time).
+The CI run of f70478c did not end within CI's two hours. Since then the loop drift on the
+kit's own xhigh_po, whose figure is known wrong (signoff/pending), and the supply-dip bench,
+which has no row, run outside CI, and core runs near the default code read 1.25 to 2.0 ms in
+place of 1.5 to 2.5 ms. A whole run still takes well over the 30 minutes aimed at, which
+stands in signoff/pending (ci_time).
 
 ## 5. Use
 
@@ -145,7 +149,9 @@ Two commands do all the set-up from a clean clone:
 | `make test` | what CI runs: pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 
 Longer runs that are recorded but not part of CI are `make duty-skew` (the loop with P1's duty
-skewed) and `make crossings` (block benches at the crossed corners, doc/crossings.rst). The
+skewed), `make crossings` (block benches at the crossed corners, recorded in the illwake corner
+crossings), `make dip` (a supply dip with READY high) and `make drift-kit` (the loop drift on
+the kit's own resistors). The
 duty-skew run moved the loop from 32.82928 to 32.82884 kHz, -0.0013 %, for P1's duty moved from
 47.7 % to 40.9 % (wake at tt, rref, scbank and ota extracted).
 
