@@ -285,6 +285,10 @@ Figures are from schematic simulations of the block's own bench at the corner na
     sign-off run (trim, drift, line and trimrange at code 28, reltol 3e-5) agreed within
     0.015 %. Code 63 keeps 1.5 to 2.5 ms, since over the shorter window it still rang by up to
     0.019 %. The dip bench, which has no row, left CI for ``make dip``.
+15. The next CI run, on this machine, had spent 66 minutes on the wake, trim, trimrange,
+    line and spread benches before the sign-off started drift_tc, whose five runs one after
+    another would have taken another hour, since its row is the first of the project's. A
+    command bench now starts all its core runs at once, so none waits for the others.
 
 8. Benches
 ==========

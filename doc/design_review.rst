@@ -15,7 +15,11 @@ plan, and who worked each case from those two documents. The first review (rows 
 The second (rows 8 to 18) read the circuit as first built at the typical corner, with block
 simulations of the sampling chain and the loop. The third (rows 19 to 29) read the plan as now
 built, the illwake architecture, with no simulation. The fourth (rows 30 to 37) read the plan again
-after the noc's sample timer changed its section 3, also with no simulation. Each row gives
+after the noc's sample timer changed its section 3, also with no simulation. The fifth (rows
+38 to 45) read a plan in which drift was predicted from block benches, to save CI time. That
+plan was not kept, because its first finding showed that the specification asks for drift on
+transistors with the core extracted. The sixth (rows 46 to 57) read the plan as now built, with the
+kit-run drift and the dip bench outside CI. Each row gives
 the failing case, its severity, the fix in the design or the reason for none, and the run or
 test that covers it. A row whose cover is not built says so, and stands in signoff/pending.
 
@@ -282,3 +286,139 @@ limits; their figures are in the README's results.
      - None yet. No event in the plan brings CKV near that range.
      - Not covered. No bench starts the loop above that frequency, listed in signoff/pending
        (false_lock)
+   * - 38
+     - Drift predicted from block benches signs a transistor row from a model, and a check at 27
+       and 70 C alone says nothing of the cold end, where the ota's gm and the bias are lowest.
+     - high
+     - The prediction was not kept. The stand-in runs the loop at 0, 18, 35, 53 and 70 C at each
+       corner with rref, scbank and ota extracted.
+     - drift_standin at every corner
+   * - 39
+     - The trim prediction's ota offset is read with OUT at the replica level and its branch
+       deck leaves VHOLD without the ota's input and clocks CK from an inverter, so the
+       prediction may miss the loop's own operating point.
+     - medium
+     - None. The prediction only picks the code, and its error against the loop is a row.
+     - trim_prediction (within 0.05 %) and trim_confirmed at every corner
+   * - 40
+     - Leakage into the ota's output at 70 C costs I/gm of input error, a few pA moving f by
+       about 0.1 %.
+     - medium
+     - None needed in the plan. The loop runs carry every leakage of the extracted cells.
+     - drift_standin (its 70 C run) at every corner
+   * - 41
+     - Drift under mismatch, led by the ota offset's temperature dependence, is not run.
+     - medium
+     - None yet.
+     - Not covered, listed in signoff/pending (drift_mismatch)
+   * - 42
+     - The stand-in's coefficients could be lost or doubled, and its copy should equal the kit
+       at the models' nominal temperature.
+     - medium
+     - None needed.
+     - tests/test_benches.py (the body factor against hand values at 0, 25 and 70 C, heads
+       scaled and cards flat, and a changed kit form that must fail)
+   * - 43
+     - A dip that POR misses can leave bmref at zero current and CKV stopped, so open never
+       clears, and with EN low RUN stays high and CLK may sit high.
+     - medium
+     - Not fixed (row 19).
+     - ``make dip`` at each corner, listed in signoff/pending (brownout)
+   * - 44
+     - No loop run reaches the crossed corners.
+     - low
+     - None yet.
+     - loopgain at the four crossings (``make crossings``), listed in signoff/pending
+       (crossing_margin)
+   * - 45
+     - Section 6 cited documents by file name, and a row as tight as the loop's own settling
+       can pass or fail by chance.
+     - low
+     - Documents are now cited by title. The settled-frequency test refuses any window whose
+       halves differ by more than 0.02 %.
+     - tests/test_measure.py (settled windows, ringing windows in both directions, a garbled
+       record)
+   * - 46
+     - A supply dip that POR misses can stop bmref and CKV with READY high. Open then never
+       clears, so after EN falls RUN and GATE stay high and CLK may sit high. Icarus keeps the
+       flops' state through the dip.
+     - high
+     - Not fixed (rows 19 and 43).
+     - ``make dip`` at each corner, listed in signoff/pending (brownout)
+   * - 47
+     - Drift under mismatch: the ISC to IR mirror ratio in weak inversion and the ota offset
+       change with temperature, and the trim cancels them at 27 C only.
+     - high
+     - None yet. The untrimmed spread includes bmref's mismatch.
+     - spread (30 samples, bmref included); drift under mismatch is not run, listed in
+       signoff/pending (drift_mismatch)
+   * - 48
+     - The run-time xhigh_po copy could miss a resistor name or a changed kit form, and
+       nothing shows that ngspice applies the high_po coefficients.
+     - high
+     - The copy fails when it replaces no resistor or finds the kit's cards in another form.
+       The kit-run drift, 438 to 449 ppm/C at slow and fast, is near the 430 ppm/C that the
+       high_po share's card gives, so ngspice applies that coefficient. MIM capacitors have no
+       coefficient in the kit.
+     - tests/test_benches.py (fixed-width and plain names, no resistor, changed kit form, body
+       factor against hand values), ``make drift-kit``
+   * - 49
+     - The kit-run drift row can never close by a design attempt, and the plan gives no CPU
+       time per bench.
+     - medium
+     - The row stays open with a reason that starts with "tool:", and drift_standin carries the
+       check. Every loop deck prints its analysis time.
+     - drift_standin at every corner, listed in signoff/pending (illwake:spec:drift, ci_time)
+   * - 50
+     - EN to READY is tight where the preset runs slow, and the preset spread is shown over
+       mismatch at tt only.
+     - medium
+     - None yet (row 28).
+     - ready_time, preset_error and loop_settling at every corner, wake_mismatch_time over five
+       samples at tt, ramp_ready_high and ramp_ready_low at slow and fast; the wake at the
+       crossings is not run, listed in signoff/pending (preset_tracking, crossing_margin)
+   * - 51
+     - EN low for one CKV cycle, or a fast power-up, can restart RUN before bmref's kick has
+       recharged, and the reference stays at zero.
+     - medium
+     - None yet.
+     - Not covered. No bench restarts EN after a short stop, listed in signoff/pending
+       (short_restart)
+   * - 52
+     - The gate that senses D3 conducts through its slow ramp, and the current budget has
+       little room.
+     - medium
+     - None needed. The active current holds with it.
+     - active_current (wake, tt)
+   * - 53
+     - The simulator's accuracy behind the frequency rows is not stated.
+     - medium
+     - Core runs take reltol 1e-4, chgtol 1e-15 and steps up to 200 ns, whose windows scatter
+       by 0.0016 % against a run at reltol 1e-5 (design notes, loop note 13). Every window's
+       halves must agree to 0.02 %.
+     - the settled-frequency test in every core run, tests/test_measure.py
+   * - 54
+     - The trim has thin margins: steps of 0.68 % leave 0.16 % of the 0.5 % row, the unit
+       size leaves 4 % of room on the step row and 2 % on the range.
+     - medium
+     - None needed at the signed-off corners.
+     - trim_accuracy, trim_confirmed, trim_step, trim_up and trim_down at every corner, and
+       scbank_step at the crossings
+   * - 55
+     - Leakage of the hold node at ff and 70 C is not in the lock equation.
+     - low
+     - None in the plan. The loop runs carry it.
+     - drift_standin (its 70 C run at fast); the model is not built, listed in signoff/pending
+       (model)
+   * - 56
+     - The ota's supply rejection is not budgeted against the line row.
+     - low
+     - None needed.
+     - line at every corner
+   * - 57
+     - The co-simulation bridge at VDD/2 counts a partial CKV pulse as an edge, and the order of
+       GATE and CKV at the AND is outside any timing check.
+     - low
+     - None (row 24). GATE changes only in a low phase of CKV.
+     - no_early_edge, clk_pulses_kept, clean_stop_rise and clean_stop_fall at every corner;
+       seq_reset is not built, listed in signoff/pending

@@ -31,8 +31,8 @@ def printed(text, names, what):
 
 
 def line(setup):
-    low, high = (loop.locked_frequency(setup, f"line_{volts}", DEFAULT_CODE, extra=f".param vdd={volts}")
-                 for volts in LINE_SUPPLIES)
+    low, high = loop.locked_frequencies([dict(setup=setup, name=f"line_{volts}", code=DEFAULT_CODE,
+                                              extra=f".param vdd={volts}") for volts in LINE_SUPPLIES])
     middle = (low + high) / 2
     return {"f_low_khz": low / 1e3, "f_high_khz": high / 1e3,
             "sens_pct_per_v": abs(100 * (high - low) / middle / (LINE_SUPPLIES[1] - LINE_SUPPLIES[0]))}
@@ -93,10 +93,10 @@ def at_temperature(setup, temperature, coefficients=False):
 
 
 def drift(setup, coefficients=False):
-    frequencies = []
-    for temperature in TEMPERATURES:
-        name = f"drift_{'tc_' if coefficients else ''}{temperature}"
-        frequencies.append(loop.locked_frequency(at_temperature(setup, temperature, coefficients), name, DEFAULT_CODE))
+    frequencies = loop.locked_frequencies([
+        dict(setup=at_temperature(setup, temperature, coefficients),
+             name=f"drift_{'tc_' if coefficients else ''}{temperature}", code=DEFAULT_CODE)
+        for temperature in TEMPERATURES])
     figures = {f"f_{temperature}_khz": frequency / 1e3 for temperature, frequency in zip(TEMPERATURES, frequencies)}
     figures["tc_ppm"] = measure.box_tc_ppm(TEMPERATURES, frequencies)
     return figures
@@ -147,8 +147,10 @@ def steps_pct(capacitances):
 
 def trimrange(setup):
     steps = steps_pct(bank_capacitances(setup))
-    low = loop.locked_frequency(setup, "trimrange_63", 63, record=loop.CORE_RECORD_SLOWEST)
-    middle, high = (loop.locked_frequency(setup, f"trimrange_{code}", code) for code in (DEFAULT_CODE, 0))
+    low, middle, high = loop.locked_frequencies([
+        dict(setup=setup, name="trimrange_63", code=63, record=loop.CORE_RECORD_SLOWEST),
+        dict(setup=setup, name=f"trimrange_{DEFAULT_CODE}", code=DEFAULT_CODE),
+        dict(setup=setup, name="trimrange_0", code=0)])
     return {"step_max_pct": measure.worst(steps), "step_min_pct": min(steps),
             "up_pct": 100 * (high / middle - 1), "down_pct": 100 * (1 - low / middle),
             "f0_khz": high / 1e3, "f28_khz": middle / 1e3, "f63_khz": low / 1e3}
@@ -274,7 +276,8 @@ def trim(setup):
         predicted, _ = predicted_frequencies(setup, figures, capacitances, code)
         code = nearest(predicted)
     codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < CODES]
-    locked = {neighbour: loop.locked_frequency(setup, f"trim_{neighbour}", neighbour) for neighbour in codes}
+    locked = dict(zip(codes, loop.locked_frequencies([dict(setup=setup, name=f"trim_{neighbour}", code=neighbour)
+                                                       for neighbour in codes])))
     best = nearest([locked.get(neighbour, math.inf) for neighbour in range(CODES)])
     return {"code": code, "err_pct": abs(100 * (locked[code] / F0 - 1)), "best": int(best == code),
             "f_khz": locked[code] / 1e3, "predicted_khz": predicted[code] / 1e3,

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -90,11 +91,11 @@ def simulate(setup, name, body, signals, before="", minutes=60):
 
 
 # A core run is read over a window that opens once the loop has settled from the preset,
-# and the window's halves must agree to 0.02 %. Near the default code the loop is within
-# 0.015 % by 1.25 ms at every corner; at code 63, the slowest, it rings until 1.5 ms. The
-# charge tolerance sets the simulator's own error: at its default of 1e-14 C, 0.125 ms
-# windows of a settled run scatter by 0.03 %, and at 1e-15 C by 0.002 % (design notes,
-# loop).
+# and the window's halves must agree to 0.02 %. Near the default code the halves of 1.25 to
+# 2.0 ms agreed within 0.015 % at every corner, while at code 63, the slowest, the loop still
+# rang by 0.019 % there. The charge tolerance sets the simulator's own error: at its default
+# of 1e-14 C, 0.125 ms windows of a settled run scatter by 0.03 %, and at 1e-15 C by 0.002 %
+# (design notes, loop).
 CORE_RECORD = (1.25e-3, 2.0e-3)
 CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
@@ -105,9 +106,25 @@ def core_deck(code, stop, extra=""):
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 200n", ".save v(ckv) i(vdda)"])
 
 
+# Core runs of one bench share the machine with every other bench of the sign-off run,
+# so each may take several times its own CPU time.
+CORE_MINUTES = 180
+
+
 def locked_frequency(setup, name, code, before="", extra="", record=CORE_RECORD):
     """Settled CKV frequency of the core from the preset, read over the window record, in Hz."""
     settled, stop = record
-    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before)
+    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, CORE_MINUTES)
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
     return measure.settled_frequency(edges, settled, stop)
+
+
+def locked_frequencies(runs):
+    """locked_frequency of each run, a dict of its arguments, all at once and in order.
+
+    A bench's core runs go in parallel because the sign-off starts them late in its run,
+    and one after another they would outlast every other bench.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
+        futures = [pool.submit(locked_frequency, **run) for run in runs]
+        return [future.result() for future in futures]

@@ -125,3 +125,18 @@ def test_decks_carry_the_setup_models_and_lines(tmp_path, monkeypatch):
     header, models, cells, extra, body = (lines.index(line) for line in (
         f".include {setup.header}", "* copied models", f".include {setup.netlist}", ".temp 53", "* body"))
     assert header < models < cells < extra < body
+
+
+def test_parallel_runs_keep_their_order_and_fail_together(monkeypatch):
+    import time
+
+    def fake(setup, name, code, **_):
+        time.sleep(0.05 * (3 - code))
+        if name == "bad":
+            raise loop.RunError("bad run")
+        return 1000.0 * code
+
+    monkeypatch.setattr(loop, "locked_frequency", fake)
+    assert loop.locked_frequencies([dict(setup=None, name=f"run{code}", code=code) for code in (0, 1, 2)]) == [0, 1000, 2000]
+    with pytest.raises(loop.RunError):
+        loop.locked_frequencies([dict(setup=None, name="good", code=2), dict(setup=None, name="bad", code=1)])
