@@ -285,10 +285,21 @@ Figures are from schematic simulations of the block's own bench at the corner na
     sign-off run (trim, drift, line and trimrange at code 28, reltol 3e-5) agreed within
     0.015 %. Code 63 keeps 1.5 to 2.5 ms, since over the shorter window it still rang by up to
     0.019 %. The dip bench, which has no row, left CI for ``make dip``.
-15. The next CI run, on this machine, had spent 66 minutes on the wake, trim, trimrange,
-    line and spread benches before the sign-off started drift_tc, whose five runs one after
-    another would have taken another hour, since its row is the first of the project's. A
-    command bench now starts all its core runs at once, so none waits for the others.
+15. The next CI run, on this machine, was stopped after 66 minutes. By then the sign-off had
+    run the wake, trim, trimrange, line, pd and spread benches, and had not started drift_tc,
+    whose five core runs of 12 to 16 minutes each ran one after another. A command bench now
+    starts all its core runs at once, so none waits for the others.
+16. The clean-clone CI run of 3edac99, with those parallel runs, took 8067 s, over CI's
+    7200 s, with every row that has a bench met. The spread row allows a sigma of 3 %, so its
+    30 samples now sweep the ota offset in 0.1 mV steps in place of 0.02 mV and read the
+    branch over 0.3 to 0.5 ms in place of 0.6 to 0.8 ms. Two samples moved by +0.006 and
+    +0.08 % against the longer runs, and the sigma over mean of the two went from 0.0050 to
+    0.0055, against the row's 0.03 (spread, tt). The trim bench, whose row allows 0.05 %,
+    keeps the longer runs.
+17. In that run's first 26 core runs near the default code (trim, trimrange at codes 28 and
+    0, line, and drift_tc at slow and tt, reltol 1e-4 with chgtol 1e-15), every 0.125 ms
+    window from 1.375 ms on sat within 0.010 % of the mean of the run's last 0.5 ms, and the
+    halves of 1.375 to 1.75 ms agreed within 0.0083 %. Those runs now read 1.375 to 1.75 ms.
 
 8. Benches
 ==========

@@ -167,7 +167,7 @@ BRANCH_STOP = 0.8e-3
 BRANCH_WINDOW = 0.2e-3
 
 
-def branch_deck(vdd, code, start, frequency=F0):
+def branch_deck(vdd, code, start, frequency=F0, stop=BRANCH_STOP):
     """The reference, the real noc and scbank at a fixed clock, with VSC free and held by C2.
 
     VSC starts at start and settles where ISC balances the bank's charge at this clock, and the
@@ -187,15 +187,15 @@ def branch_deck(vdd, code, start, frequency=F0):
               (("ck", "20f"), ("vsc", "20f"), ("vhold", "20f"), ("ir", "20f"), ("p1", "10f"), ("p1b", "10f"),
                ("p2", "10f"), ("p2b", "10f"), ("ps", "10f"), ("psb", "10f"))]
     lines += [f"vt{unit} t{unit} 0 {vdd if code > unit else 0}" for unit in range(63)]
-    lines += [f".tran 100n {BRANCH_STOP:g} 0 50n", ".control", "run", "set numdgt=12",
-              f"meas tran vhold avg v(vhold) from={BRANCH_STOP - BRANCH_WINDOW:g} to={BRANCH_STOP:g}",
-              f"meas tran vref avg v(ir) from={BRANCH_STOP - BRANCH_WINDOW:g} to={BRANCH_STOP:g}", ".endc"]
+    lines += [f".tran 100n {stop:g} 0 50n", ".control", "run", "set numdgt=12",
+              f"meas tran vhold avg v(vhold) from={stop - BRANCH_WINDOW:g} to={stop:g}",
+              f"meas tran vref avg v(ir) from={stop - BRANCH_WINDOW:g} to={stop:g}", ".endc"]
     return "\n".join(lines)
 
 
-def branch_hold(setup, code, start):
+def branch_hold(setup, code, start, stop=BRANCH_STOP):
     """VHOLD and VREF of the switched branch clocked at f0 with the trim code given, in V."""
-    text = loop.run_text(setup, f"branch_{code}", branch_deck(setup.vdd, code, start))
+    text = loop.run_text(setup, f"branch_{code}", branch_deck(setup.vdd, code, start, stop=stop))
     hold, reference = printed(text, ("vhold", "vref"), f"branch at code {code}").values()
     if hold <= 0 or reference <= 0:
         raise measure.MeasureError(f"branch at code {code}: VHOLD = {hold:g} V, VREF = {reference:g} V")
@@ -215,14 +215,14 @@ def reference_deck(vdd, level=0.18):
                        ".endc"])
 
 
-def offset_deck(vdd, level=0.18):
+def offset_deck(vdd, level=0.18, step=0.02e-3):
     """The ota with its output on a VCO control device, INP swept around INN."""
     return "\n".join([f"vdd vdd 0 {vdd}", f"vrun run 0 {vdd}", "vpre pre 0 0", f"vinn inn 0 {level}",
                        f"vinp inp 0 {level}", "iib vdd ib 5n", "iibv vdd ibvco 4n",
                        "xota inp inn out ib run pre ibvco vdd 0 ota", f"xctl dctl out 0 0 {VCO_CONTROL}",
                        "vctl vdd dctl 0", "xrep rep rep 0 0 " + VCO_CONTROL, "irep vdd rep 4n",
                        ".control", "set numdgt=12",
-                       f"dc vinp {level - 0.01} {level + 0.01} 0.02m",
+                       f"dc vinp {level - 0.01} {level + 0.01} {step:g}",
                        "meas dc vin find v(inp) when v(out)=v(rep)", ".endc"])
 
 
@@ -241,7 +241,7 @@ def nearest(frequencies, target=F0):
     return min(range(len(frequencies)), key=lambda code: abs(frequencies[code] / target - 1))
 
 
-def block_figures(setup):
+def block_figures(setup, offset_step=0.02e-3):
     """VREF and ISC of the reference, R at its current and the ota's offset at VREF."""
     reference = printed(loop.run_text(setup, "reference", reference_deck(setup.vdd)),
                         ("vref", "isc", "ibota", "ibvco"), "reference")
@@ -250,7 +250,7 @@ def block_figures(setup):
                                                                  "print v(ir)", ".endc"]))
     resistance = float(re.search(r"(?m)^v\(ir\) = (\S+)", resistance_text)[1]) / 35e-9
     current = vref / resistance
-    offset_text = loop.run_text(setup, "offset", offset_deck(setup.vdd, vref))
+    offset_text = loop.run_text(setup, "offset", offset_deck(setup.vdd, vref, offset_step))
     found = re.search(r"(?m)^vin\s*=\s*(\S+)", offset_text)
     if not found:
         raise measure.MeasureError("the ota never reached the control level in its offset sweep")
@@ -260,10 +260,10 @@ def block_figures(setup):
             "ibota": reference["ibota"], "ibvco": reference["ibvco"]}
 
 
-def predicted_frequencies(setup, figures, capacitances, code=DEFAULT_CODE):
+def predicted_frequencies(setup, figures, capacitances, code=DEFAULT_CODE, branch_stop=BRANCH_STOP):
     """Every code's frequency, calibrated by a branch run at the code given."""
     start = figures["vref"] + figures["offset"]
-    hold, reference = branch_hold(setup, code, start)
+    hold, reference = branch_hold(setup, code, start, branch_stop)
     return predict(capacitances, hold, reference, figures["offset"], code), hold
 
 
@@ -286,11 +286,17 @@ def trim(setup):
             "offset_mv": figures["offset"] * 1e3, "vref_mv": figures["vref"] * 1e3}
 
 
+# The spread row allows a sigma of 3 %, so each sample takes a coarser offset sweep and
+# a shorter branch run than trim, whose row allows 0.05 %.
+SPREAD_OFFSET_STEP = 0.1e-3
+SPREAD_BRANCH_STOP = 0.5e-3
+
+
 def spread(setup):
     """Untrimmed frequency of one mismatch sample, from its block benches."""
-    figures = block_figures(setup)
+    figures = block_figures(setup, SPREAD_OFFSET_STEP)
     capacitances = bank_capacitances(setup)
-    predicted, hold = predicted_frequencies(setup, figures, capacitances)
+    predicted, hold = predicted_frequencies(setup, figures, capacitances, branch_stop=SPREAD_BRANCH_STOP)
     return {"f_khz": predicted[DEFAULT_CODE] / 1e3, "ratio": figures["ratio"], "offset_mv": figures["offset"] * 1e3,
             "resistance_mohm": figures["resistance"] / 1e6, "c28_pf": capacitances[DEFAULT_CODE] * 1e12,
             "hold_mv": hold * 1e3}

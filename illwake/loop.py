@@ -91,12 +91,12 @@ def simulate(setup, name, body, signals, before="", minutes=60):
 
 
 # A core run is read over a window that opens once the loop has settled from the preset,
-# and the window's halves must agree to 0.02 %. Near the default code the halves of 1.25 to
-# 2.0 ms agreed within 0.015 % at every corner, while at code 63, the slowest, the loop still
-# rang by 0.019 % there. The charge tolerance sets the simulator's own error: at its default
-# of 1e-14 C, 0.125 ms windows of a settled run scatter by 0.03 %, and at 1e-15 C by 0.002 %
-# (design notes, loop).
-CORE_RECORD = (1.25e-3, 2.0e-3)
+# and the window's halves must agree to 0.02 %. Near the default code every 0.125 ms window
+# from 1.375 ms on sat within 0.010 % of the settled frequency in 26 runs of a sign-off run,
+# while at code 63, the slowest, the loop still rang by 0.03 % at 1.5 ms. The
+# charge tolerance sets the simulator's own error: at its default of 1e-14 C, 0.125 ms
+# windows of a settled run scatter by 0.03 %, and at 1e-15 C by 0.002 % (design notes, loop).
+CORE_RECORD = (1.375e-3, 1.75e-3)
 CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
 

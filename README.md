@@ -38,26 +38,25 @@ The macro has the pins below, all in one 1.62 V to 1.98 V domain.
 
 ## 2. Results
 
-The table below holds the figures of the sign-off run of commit f70478c (`make test` on a clean
+The table below holds the figures of the sign-off run of commit 3edac99 (`.ci/run` on a clean
 clone on 8 cores, 2026-12-24), with rref, scbank and ota extracted and the other blocks from
-their schematics. That run had not ended when the table was written, so rows whose benches had
-not finished say so. A whole run writes every row, with its status, to
-build/signoff/illwake/spec/table.md. Rows that are not met stand in signoff/pending with their
-figures.
+their schematics. It ended with SIGNOFF OPEN: every row with a bench was met, and the rows
+without one stand in signoff/pending. A whole run writes every row, with its status, to
+build/signoff/illwake/spec/table.md.
 
 | row | limit | figure (corner) | unit |
 |---|---|---|---|
 | lock_typical | min 32.113, max 33.423 | 32.83 (tt) | kHz |
 | lock | min 26.214, max 39.322 | 32.46 (fast), 34.09 (slow), 32.83 (tt) | kHz |
 | clock_swing | min 90 | 100 (fast), 100 (slow), 100 (tt) | % of VDD |
-| trim_accuracy | max 0.5 | 0.3165 (fast), 0.0753 (slow), 0.1144 (tt) | % |
+| trim_accuracy | max 0.5 | 0.3177 (fast), 0.08069 (slow), 0.1137 (tt) | % |
 | trim_confirmed | min 1 | 1 (fast), 1 (slow), 1 (tt) |  |
-| trim_up | min 20 | 21.09 (fast), 20.49 (slow), 20.82 (tt) | % |
+| trim_up | min 20 | 21.1 (fast), 20.49 (slow), 20.82 (tt) | % |
 | trim_down | min 20 | 21.22 (fast), 20.99 (slow), 21.12 (tt) | % |
 | trim_step | max 0.7 | 0.6889 (fast), 0.6807 (slow), 0.6834 (tt) | % |
-| drift | max 150 | not finished yet in this run | ppm/C |
-| drift_stretch | max 60 | not finished yet in this run | ppm/C |
-| line | max 1 | not finished yet in this run | %/V |
+| drift | max 150 | not run in CI, its bench runs by `make drift-kit` (signoff/pending) | ppm/C |
+| drift_stretch | max 60 | not run in CI, as drift | ppm/C |
+| line | max 1 | 0.1481 (fast), 0.1478 (slow), 0.1456 (tt) | %/V |
 | active_current | max 350 | 147.5 (tt) | nA |
 | pd_current | max 10 | 1.117 (fast) | nA |
 | pd_outputs_low | max 0.1 | 3.588e-08 (fast), 3.271e-09 (slow), 4.672e-09 (tt) | V |
@@ -65,9 +64,9 @@ figures.
 | no_early_edge | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | ready_accuracy | max 2 | 0.3019 (fast), 0.2153 (slow), 0.2655 (tt) | % |
 | clean_stop | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
-| spread | max 0.03 | sigma/mean of 30 samples, not all finished yet in this run | |
-| loop_stability | max 20 | not finished yet in this run | % |
-| bm_startup | max 200 | not finished yet in this run | us |
+| spread | max 0.03 | 0.008203 (tt, sigma/mean of 30 samples) | |
+| loop_stability | max 20 | 14.91 (fast), 3.566 (slow), 9.445 (tt) | % |
+| bm_startup | max 200 | 52.1 (fast), 107.5 (slow), 20.73 (tt) | us |
 | model_match | max 1 | no bench built | % |
 | allan_stretch | max 20 | no bench built | ppm |
 | seq_bench | max 0 | no bench built |  |
@@ -77,67 +76,76 @@ figures.
 | flow_setup_fast | min 0 | no bench built | ns |
 | flow_hold_slow | min 0 | no bench built | ns |
 | flow_hold_fast | min 0 | no bench built | ns |
-| drift_standin | max 150 | not finished yet in this run | ppm/C |
-| trim_prediction | min -0.05, max 0.05 | 0.02642 (fast), 0.002644 (slow), 0.01342 (tt) | % |
-| preset_overshoot | max 5 | not finished yet in this run | % |
-| preset_settling | max 350 | not finished yet in this run | us |
-| preset_ringing | max 5 | not finished yet in this run | % |
-| preset_step_settling | max 100 | not finished yet in this run | us |
-| noc_p1_peak | min 90 | not finished yet in this run | % of VDD |
-| noc_p2_peak | min 90 | not finished yet in this run | % of VDD |
-| noc_ps_peak | min 90 | not finished yet in this run | % of VDD |
-| noc_ps_window | min 0, max 80 | not finished yet in this run | ns |
-| noc_ps_width | min 300, max 500 | not finished yet in this run | ns |
-| noc_nonoverlap_rise | min 200 | not finished yet in this run | ns |
-| noc_nonoverlap_fall | min 200 | not finished yet in this run | ns |
-| clean_stop_rise | max 0 | not finished yet in this run |  |
-| clean_stop_fall | max 0 | not finished yet in this run |  |
+| drift_standin | max 150 | 69.41 (fast), 29.75 (slow), 42.88 (tt) | ppm/C |
+| trim_prediction | min -0.05, max 0.05 | 0.02764 (fast), -0.002734 (slow), 0.01407 (tt) | % |
+| preset_overshoot | max 5 | 0.1892 (fast), 0.168 (slow), 0.1669 (tt) | % |
+| preset_settling | max 350 | 66.16 (fast), 315.2 (slow), 180.2 (tt) | us |
+| preset_ringing | max 5 | 0.3109 (fast), 0.2814 (slow), 0.2587 (tt) | % |
+| preset_step_settling | max 100 | 29.51 (fast), 75.1 (slow), 47.01 (tt) | us |
+| noc_p1_peak | min 90 | 100.3 (fast), 100.9 (slow), 100.4 (tt) | % of VDD |
+| noc_p2_peak | min 90 | 100.5 (fast), 101.1 (slow), 100.7 (tt) | % of VDD |
+| noc_ps_peak | min 90 | 100.9 (fast), 101.4 (slow), 101.2 (tt) | % of VDD |
+| noc_ps_window | min 0, max 80 | 9.185 (fast), 12.4 (slow), 9.973 (tt) | ns |
+| noc_ps_width | min 300, max 500 | 303.6 (fast), 486.8 (slow), 385.2 (tt) | ns |
+| noc_ps_window_mismatch | min 0, max 80 | 9.701 (tt sample 1), 10.11 (tt sample 2), 9.973 (tt sample 3), 9.869 (tt sample 4), 10 (tt sample 5) | ns |
+| noc_nonoverlap_rise | min 200 | 893.3 (fast), 1213 (slow), 1089 (tt) | ns |
+| noc_nonoverlap_fall | min 200 | 1597 (fast), 2073 (slow), 1840 (tt) | ns |
+| clean_stop_rise | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
+| clean_stop_fall | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | clk_pulses_kept | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
-| por_release | min 0.9 | not finished yet in this run | V |
-| por_static | max 0.1 | not finished yet in this run | nA |
-| loop_margin | min 60 | not finished yet in this run | deg |
+| por_release | min 0.9 | 1.206 (fast), 1.477 (slow), 1.367 (tt) | V |
+| por_static | max 0.1 | 0.009161 (fast), 0.005002 (slow), 0.005918 (tt) | nA |
+| loop_margin | min 60 | 66.26 (fast), 68.68 (slow), 67.18 (tt) | deg |
 | loop_settling | max 1 | 0.6807 (fast), 0.7533 (slow), 0.7607 (tt) | ms |
 | preset_error | min -30, max 30 | 2.235 (fast), 19.32 (slow), 9.771 (tt) | % |
 | ready_time_margin | max 2.7 | 2.222 (fast), 2.193 (slow), 2.214 (tt) | ms |
 | ready_accuracy_margin | max 2 | 0.1608 (fast), 0.1332 (slow), 0.1495 (tt) | % |
-| wake_mismatch_time | max 3 | not finished yet in this run | ms |
-| wake_mismatch_accuracy | max 2 | not finished yet in this run | % |
-| wake_mismatch_early | max 0 | not finished yet in this run |  |
-| ramp_ready_high | max 3 | not finished yet in this run | ms |
-| ramp_early_high | max 0 | not finished yet in this run |  |
-| ramp_ready_once | min 1, max 1 | not finished yet in this run |  |
-| ramp_ready_low | max 3 | not finished yet in this run | ms |
-| ramp_early_low | max 0 | not finished yet in this run |  |
+| wake_mismatch_time | max 3 | 2.388 (tt sample 1), 2.329 (tt sample 2), 2.171 (tt sample 3), 2.134 (tt sample 4), 2.179 (tt sample 5) | ms |
+| wake_mismatch_accuracy | max 2 | 0.2464 (tt sample 1), 0.2001 (tt sample 2), 0.2431 (tt sample 3), 0.208 (tt sample 4), 0.2306 (tt sample 5) | % |
+| wake_mismatch_early | max 0 | 0 (tt sample 1), 0 (tt sample 2), 0 (tt sample 3), 0 (tt sample 4), 0 (tt sample 5) |  |
+| ramp_ready_high | max 3 | 2.25 (fast), 2.195 (slow) | ms |
+| ramp_early_high | max 0 | 0 (fast), 0 (slow) |  |
+| ramp_ready_once | min 1, max 1 | 1 (fast), 1 (slow) |  |
+| ramp_ready_low | max 3 | 2.234 (fast), 2.206 (slow) | ms |
+| ramp_early_low | max 0 | 0 (fast), 0 (slow) |  |
 
 ## 3. Loop gain
 
 The loop's sampled gain is estimated from block benches at each corner by the loopgain bench
 (illwake/loopgain.py holds the model, section 4 of the architecture its equation). The table
-below would come from the same run, whose loopgain bench had not finished when this was
-written. In the sign-off run of 2026-12-23 (commit 390f8d8, same ota, scbank and vco), the
-sampled loop had 66.3, 68.7 and 67.2 degrees of phase margin at fast, slow and tt, crossing
-over at 1.2, 0.91 and 1.07 kHz.
+below comes from the same run.
+
+| corner | g_m (nS) | C_out (pF) | K_vco (%/mV) | branch share b | crossover (Hz) | ota lag (deg) | phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 16.12 | 10.67 | 2.544 | 0.429 | 1071 | -8.4 | 67.2 |
+| slow | 12.48 | 9.51 | 2.838 | 0.436 | 907 | -8.8 | 68.7 |
+| fast | 20.86 | 11.88 | 2.193 | 0.422 | 1204 | -7.8 | 66.3 |
 
 ## 4. Run time
 
+The clean-clone `.ci/run` of commit 3edac99 took 8067 s on this machine's 8 cores, of which
+the sign-off's spec check took 7995 s. That is over CI's limit of 7200 s and far over the 30
+minutes aimed at, and it stands in signoff/pending (ci_time). Each loop transient of the core
+costs about 2000 time points per CKV cycle, 1900 of them on the edges of the noc and the vco,
+and it must run from the preset until its halves agree to 0.02 %.
+
 Core runs take sign-off's reltol of 1e-4 with a charge tolerance of 1e-15 C, since at the
-default 1e-14 C the simulator's own error moved 0.125 ms windows of a settled run by 0.03 %,
-more than the 0.02 % that the settled-frequency test allows (design notes, loop notes 11 to
-14). The analysis times below are as ngspice prints them (`rusage time`) for the runs named.
+default 1e-14 C the simulator's own error moved 0.125 ms windows of a settled run by 0.03 %
+(design notes, loop notes 11 to 17). The analysis times below are as ngspice prints them
+(`rusage time`). Inside the sign-off run up to 20 runs shared the 8 cores, so they are wall
+times, two to three times each run's CPU time.
 
 | run | analysis time |
 |---|---|
 | core run of 2.5 ms at tt, trimrange deck at code 63, rref, scbank and ota extracted, reltol 1e-4 and chgtol 1e-15, seven other runs on the machine | 488 s |
 | the same deck at reltol 3e-5 and the default chgtol, five other runs | 488 s |
 | the same deck at reltol 1e-4 and the default chgtol, five other runs | 335 s |
-| core runs of 2.5 ms at reltol 3e-5 inside the sign-off run of f70478c (trim and trimrange, tt, slow, fast) | 598 to 721 s |
-| whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run (tt, slow, fast) | 762 to 796 s |
+| core runs of 2.0 ms inside the sign-off run of 3edac99 (trim, line, drift_tc) | 1262 to 2807 s |
+| whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run | 936 to 2808 s |
 
-The CI run of f70478c did not end within CI's two hours. Since then the loop drift on the
-kit's own xhigh_po, whose figure is known wrong (signoff/pending), and the supply-dip bench,
-which has no row, run outside CI, and core runs near the default code read 1.25 to 2.0 ms in
-place of 1.5 to 2.5 ms. A whole run still takes well over the 30 minutes aimed at, which
-stands in signoff/pending (ci_time).
+After that run, the core runs near the default code were cut to 1.375 to 1.75 ms, and the 30
+spread samples to a coarser offset sweep and a shorter branch run (design notes, loop notes
+16 and 17). No whole run of the commit with those changes has been made.
 
 ## 5. Use
 
@@ -151,9 +159,9 @@ Two commands do all the set-up from a clean clone:
 Longer runs that are recorded but not part of CI are `make duty-skew` (the loop with P1's duty
 skewed), `make crossings` (block benches at the crossed corners, recorded in the illwake corner
 crossings), `make dip` (a supply dip with READY high) and `make drift-kit` (the loop drift on
-the kit's own resistors). The
-duty-skew run moved the loop from 32.82928 to 32.82884 kHz, -0.0013 %, for P1's duty moved from
-47.7 % to 40.9 % (wake at tt, rref, scbank and ota extracted).
+the kit's own resistors). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
+-0.0013 %, for P1's duty moved from 47.7 % to 40.9 % (wake at tt, rref, scbank and ota
+extracted).
 
 The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice with the XSPICE d_cosim
 model and Icarus Verilog's libvvp, xschem, Magic, Icarus Verilog and the sign-off command
@@ -172,6 +180,6 @@ prints.
 | benches/ | ngspice benches |
 | illwake/ | measurement code, the loop-gain model and the command benches, in Python |
 | tests/ | pytest tests of the measurement code and the co-simulated sequencer; planted faults |
-| tools/ | generators of the scbank schematic and the layout pictures, the duty-skew run, the crossings configuration |
+| tools/ | generators of the scbank schematic and the layout pictures, the duty-skew run, and the configurations of the crossings, supply-dip and kit-run drift runs |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | architecture, design review, design notes, crossings and layout pictures |
