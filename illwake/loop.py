@@ -54,11 +54,15 @@ class Setup:
             raise RunError(f"signoff's variables are not all set: {error}") from None
 
 
+def _head(setup, name, before):
+    """The title, the header, the setup's models, cells and lines that every deck starts with."""
+    return [f"* {name}", before, f".include {setup.header}", setup.models, f".include {setup.netlist}", setup.extra]
+
+
 def run_text(setup, name, body, before="", minutes=60):
     """Run a deck whose .control section prints what is wanted; return ngspice's output."""
     deck = setup.folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {name}", before, f".include {setup.header}", setup.models,
-                                f".include {setup.netlist}", setup.extra, body, ".end", ""]))
+    deck.write_text("\n".join([*_head(setup, name, before), body, ".end", ""]))
     return _ngspice(setup, deck, name, minutes)
 
 
@@ -82,8 +86,7 @@ def simulate(setup, name, body, signals, before="", minutes=60):
     table = setup.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     deck.write_text("\n".join([
-        f"* {name}", before, f".include {setup.header}", setup.models, f".include {setup.netlist}", setup.extra,
-        body,
+        *_head(setup, name, before), body,
         ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {table.name} {' '.join(signals)}", ".endc", ".end", ""]))
     _ngspice(setup, deck, name, minutes)
