@@ -18,7 +18,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/layout_%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit drift-mismatch clean
 
 all: loop
 
@@ -94,7 +94,8 @@ signoff: netlists layout seq
 
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
 # the block benches at the crossed corners (corner crossings), the supply dip
-# with READY high, and the loop drift on the kit's own resistors, at each corner
+# with READY high, the loop drift on the kit's own resistors, at each corner,
+# and the loop drift over fixed-seed mismatch samples at typical
 duty-skew:
 	tools/duty_skew.sh
 
@@ -110,6 +111,10 @@ drift-kit: netlists layout
 	@for corner in tt slow fast; do \
 	    signoff sim tools/drift_kit.toml drift --corner $$corner || exit 1; \
 	done | tee build/drift_kit.log
+
+# Each sample starts its five core runs at once, so the samples go one at a time
+drift-mismatch: netlists layout
+	signoff sim tools/drift_mismatch.toml drift_tc --corner tt -j 1 | tee build/drift_mismatch.log
 
 clean:
 	rm -rf build
