@@ -18,7 +18,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/layout_%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit restart clean
 
 all: loop
 
@@ -94,7 +94,8 @@ signoff: netlists layout seq
 
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
 # the block benches at the crossed corners (corner crossings), the supply dip
-# with READY high, and the loop drift on the kit's own resistors, at each corner
+# with READY high, the loop drift on the kit's own resistors, and the short
+# restart and the loop released from the vco's top, at each corner
 duty-skew:
 	tools/duty_skew.sh
 
@@ -110,6 +111,13 @@ drift-kit: netlists layout
 	@for corner in tt slow fast; do \
 	    signoff sim tools/drift_kit.toml drift --corner $$corner || exit 1; \
 	done | tee build/drift_kit.log
+
+restart: netlists layout seq
+	@for corner in tt slow fast; do \
+	    for bench in restart falselock; do \
+	        signoff sim tools/restart.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done | tee build/restart.log
 
 clean:
 	rm -rf build

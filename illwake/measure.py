@@ -315,3 +315,79 @@ def dip(table, vdd, floor=1.62, window=0.5e-3, tolerance=1e-3, band=2.0, least=8
     if len(run_off):
         figures["run_off_us"] = (run_off[0] - enable_off) * 1e6
     return figures
+
+
+def restart(table, vdd, within=3e-3, window=0.5e-3, tolerance=1e-3):
+    """Figures of EN dropped briefly and raised again: RUN's low time, CKV's and READY's return.
+
+    Each drop is numbered in order. The frequency error compares the settled CKV frequency before
+    the last drop with the one at the end of the record, and it is left out when READY did not
+    rise again, as then the run gives no lock to read.
+    """
+    time, half = table["time"], vdd / 2
+    enable_rise = crossings(time, table["v(en)"], half, True)
+    enable_fall = crossings(time, table["v(en)"], half, False)
+    if len(enable_rise) < 2 or len(enable_fall) < 1:
+        raise MeasureError("EN is never raised again after a drop")
+    run_rise = crossings(time, table["v(xdut.run)"], half, True)
+    run_fall = crossings(time, table["v(xdut.run)"], half, False)
+    loop_rise = crossings(time, table["v(xdut.ckv)"], half, True)
+    ready_rise = crossings(time, table["v(ready)"], half, True)
+
+    figures = {}
+    for number, (drop, back) in enumerate(zip(enable_fall, enable_rise[1:]), start=1):
+        if back <= drop:
+            raise MeasureError(f"EN rises at {back:g} s before it falls at {drop:g} s")
+        stopped = run_fall[(run_fall >= drop) & (run_fall < back)]
+        figures[f"drop{number}_run_low_us"] = 0.0
+        if len(stopped):
+            figures[f"drop{number}_run_low_us"] = (first(run_rise, stopped[0], "rising RUN") - stopped[0]) * 1e6
+        again = loop_rise[loop_rise > back]
+        figures[f"drop{number}_ckv"] = int(len(again) > 0)
+        if len(again):
+            figures[f"drop{number}_ckv_us"] = (again[0] - back) * 1e6
+        ready = ready_rise[(ready_rise > back) & (ready_rise <= back + within)]
+        if back + within > time[-1] and not len(ready):
+            raise MeasureError(f"the record ends before {within:g} s after EN rises at {back:g} s")
+        figures[f"drop{number}_ready"] = int(len(ready) > 0)
+        if len(ready):
+            figures[f"drop{number}_ready_ms"] = (ready[0] - back) * 1e3
+
+    # Frequency before the last drop and at the end
+    last = enable_fall[len(enable_rise) - 2]
+    if not np.any((ready_rise > enable_rise[-2]) & (ready_rise < last)):
+        raise MeasureError("READY does not rise before the last drop of EN")
+    if figures[f"drop{len(enable_rise) - 1}_ready"]:
+        before = settled_frequency(loop_rise, last - window, last, tolerance)
+        after = settled_frequency(loop_rise, time[-1] - window, time[-1], tolerance)
+        figures["f_before_khz"] = before / 1e3
+        figures["f_after_khz"] = after / 1e3
+        figures["f_err_pct"] = 100 * (after / before - 1)
+    return figures
+
+
+def falselock(table, vdd, forced=50e-6, window=0.4e-3, tolerance=2e-4, band=5e-4):
+    """Figures of the core loop released from VCTRL forced to the fast rail.
+
+    The loop is back when its frequency over the last window is settled (halves within the
+    tolerance) and below half the forced one. A loop that sticks or still moves is not back.
+    """
+    time, half = table["time"], vdd / 2
+    release = first(crossings(time, table["v(force)"], half, False), what="release of VCTRL")
+    if time[-1] - release < 2 * window:
+        raise MeasureError("the record ends too soon after VCTRL is released")
+    loop_rise = crossings(time, table["v(ckv)"], half, True)
+    top = mean_frequency(loop_rise, release - forced, release)
+    end = mean_frequency(loop_rise, time[-1] - window, time[-1])
+    figures = {"f_forced_khz": top / 1e3, "f_end_khz": end / 1e3,
+               "vctrl_end_v": average(time, table["v(xcore.vctrl)"], time[-1] - window, time[-1]),
+               "vhold_end_v": average(time, table["v(xcore.vhold)"], time[-1] - window, time[-1])}
+    try:
+        settled_frequency(loop_rise, time[-1] - window, time[-1], tolerance)
+    except MeasureError:
+        figures["back"] = 0
+        return figures
+    figures["back"] = int(end < top / 2)
+    if figures["back"]:
+        figures["t_back_ms"] = cycle_settling(loop_rise, release, end, band) * 1e3
+    return figures

@@ -463,3 +463,90 @@ def test_dip_with_garbled_supply_fails():
     table["v(vdda)"] = np.where(table["time"] > DIP_START, 0.8, VDD)
     with pytest.raises(measure.MeasureError):
         measure.dip(table, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Short restart and false lock
+# ------------------------------------------------------------------------------
+
+def bursts(time, pieces):
+    """A 0/VDD clock that runs at each piece's frequency from its start to its stop."""
+    wave = np.zeros_like(time)
+    for start, stop, frequency in pieces:
+        inside = (time >= start) & (time < stop)
+        wave[inside] = np.where(((time[inside] - start) * frequency) % 1.0 < 0.5, VDD, 0.0)
+    return wave
+
+
+def levels(time, changes):
+    """A 0/VDD level that toggles at each time in changes, low at first."""
+    return VDD * (np.searchsorted(np.asarray(changes), time, side="right") % 2)
+
+
+def restart_table(second_ready=2.2e-3, stop=5.931e-3):
+    time = grid(stop)
+    after = 1.01 * F0
+    table = {"time": time,
+             "v(en)": levels(time, [20e-6, 0.25e-3, 0.281e-3, 2.9e-3, 2.931e-3]),
+             "v(xdut.run)": levels(time, [20e-6, 0.25e-3, 0.281e-3, 2.91e-3, 2.931e-3]),
+             "v(ready)": levels(time, [0.281e-3 + 2.1e-3, 2.9e-3, 2.931e-3 + second_ready]),
+             "v(xdut.ckv)": bursts(time, [(25e-6, 0.25e-3, F0), (0.293e-3, 2.91e-3, F0), (2.938e-3, stop, after)])}
+    table["v(clk)"] = table["v(xdut.ckv)"]
+    return table
+
+
+def test_restart_known_answers():
+    figures = measure.restart(restart_table(), VDD)
+    assert figures["drop1_run_low_us"] == pytest.approx(31, rel=1e-2)
+    assert figures["drop1_ckv_us"] == pytest.approx(12, rel=1e-2)
+    assert figures["drop1_ready_ms"] == pytest.approx(2.1, rel=1e-3)
+    assert figures["drop2_run_low_us"] == pytest.approx(21, rel=1e-2)
+    assert figures["drop2_ckv_us"] == pytest.approx(7, rel=1e-2)
+    assert figures["drop2_ready_ms"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["f_err_pct"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_restart_without_ready_gives_no_frequency():
+    figures = measure.restart(restart_table(second_ready=3.5e-3, stop=6.5e-3), VDD)
+    assert figures["drop2_ready"] == 0
+    assert "f_err_pct" not in figures
+
+
+def test_restart_refuses_a_short_record_and_no_drop():
+    with pytest.raises(measure.MeasureError):
+        measure.restart(restart_table(second_ready=3.5e-3), VDD)
+    table = restart_table()
+    table["v(en)"] = levels(table["time"], [20e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.restart(table, VDD)
+
+
+def released_table(top, tau, release=0.3e-3, stop=2e-3):
+    time = grid(stop)
+    frequency = np.where(time < release, top, F0 + (top - F0) * np.exp(-(time - release) / tau))
+    phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    return {"time": time, "v(ckv)": np.where(phase % 1.0 < 0.5, VDD, 0.0),
+            "v(force)": VDD * (time < release), "v(xcore.vctrl)": np.full_like(time, 0.6),
+            "v(xcore.vhold)": np.full_like(time, 0.2)}
+
+
+def test_falselock_return_known_answer():
+    figures = measure.falselock(released_table(250e3, 0.1e-3), VDD)
+    assert figures["f_forced_khz"] == pytest.approx(250, rel=1e-3)
+    assert figures["f_end_khz"] == pytest.approx(F0 / 1e3, rel=1e-3)
+    assert figures["back"] == 1
+    # 0.1 ms times ln(217 kHz / 16.4 Hz), and up to 8 cycles of the running average
+    assert 0.95 <= figures["t_back_ms"] <= 1.25
+
+
+def test_falselock_stuck_at_the_top_is_not_back():
+    figures = measure.falselock(released_table(250e3, 1e9), VDD)
+    assert figures["back"] == 0
+    assert "t_back_ms" not in figures
+
+
+def test_falselock_without_release_fails():
+    table = released_table(250e3, 0.1e-3)
+    table["v(force)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.falselock(table, VDD)
