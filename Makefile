@@ -18,7 +18,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/layout_%.png)
 CONFIGS    := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit drift-mismatch clean
+.PHONY: all netlists layout pictures seq loop test pytest signoff duty-skew crossings dip drift-kit drift-mismatch restart clean
 
 all: loop
 
@@ -94,8 +94,9 @@ signoff: netlists layout seq
 
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
 # the block benches at the crossed corners (corner crossings), the supply dip
-# with READY high, the loop drift on the kit's own resistors, at each corner,
-# and the loop drift over fixed-seed mismatch samples at typical
+# with READY high, the loop drift on the kit's own resistors, and the short
+# restart and the loop released from the vco's top, at each corner, and the
+# loop drift over fixed-seed mismatch samples at typical
 duty-skew:
 	tools/duty_skew.sh
 
@@ -115,6 +116,13 @@ drift-kit: netlists layout
 # Each sample starts its five core runs at once, so the samples go one at a time
 drift-mismatch: netlists layout
 	signoff sim tools/drift_mismatch.toml drift_tc --corner tt -j 1 | tee build/drift_mismatch.log
+
+restart: netlists layout seq
+	@for corner in tt slow fast; do \
+	    for bench in restart falselock; do \
+	        signoff sim tools/restart.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done | tee build/restart.log
 
 clean:
 	rm -rf build

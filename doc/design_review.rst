@@ -284,8 +284,8 @@ limits; their figures are in the README's results.
        drives the vco faster still and stays there.
      - low
      - None yet. No event in the plan brings CKV near that range.
-     - Not covered. No bench starts the loop above that frequency, listed in signoff/pending
-       (false_lock)
+     - ``make restart`` (falselock, the loop released from VCTRL at VDD), which gave no figure
+       at tt within 90 minutes, listed in signoff/pending (false_lock)
    * - 38
      - Drift predicted from block benches signs a transistor row from a model, and a check at 27
        and 70 C alone says nothing of the cold end, where the ota's gm and the bias are lowest.
@@ -310,7 +310,8 @@ limits; their figures are in the README's results.
      - Drift under mismatch, led by the ota offset's temperature dependence, is not run.
      - medium
      - None yet.
-     - Not covered, listed in signoff/pending (drift_mismatch)
+     - ``make drift-mismatch`` (drift_tc over fixed-seed samples at tt), two of its three
+       samples run, listed in signoff/pending (drift_mismatch)
    * - 42
      - The stand-in's coefficients could be lost or doubled, and its copy should equal the kit
        at the models' nominal temperature.
@@ -350,8 +351,8 @@ limits; their figures are in the README's results.
        change with temperature, and the trim cancels them at 27 C only.
      - high
      - None yet. The untrimmed spread includes bmref's mismatch.
-     - spread (30 samples, bmref included); drift under mismatch is not run, listed in
-       signoff/pending (drift_mismatch)
+     - spread (30 samples, bmref included); ``make drift-mismatch``, two of its three samples
+       run, listed in signoff/pending (drift_mismatch)
    * - 48
      - The run-time xhigh_po copy could miss a resistor name or a changed kit form, and
        nothing shows that ngspice applies the high_po coefficients.
@@ -382,8 +383,8 @@ limits; their figures are in the README's results.
        recharged, and the reference stays at zero.
      - medium
      - None yet.
-     - Not covered. No bench restarts EN after a short stop, listed in signoff/pending
-       (short_restart)
+     - ``make restart`` (restart, EN low for 31 us in the preset and with READY high), run at
+       tt and fast, listed in signoff/pending (short_restart)
    * - 52
      - The gate that senses D3 conducts through its slow ramp, and the current budget has
        little room.

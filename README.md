@@ -145,7 +145,8 @@ times, two to three times each run's CPU time.
 
 After that run, the core runs near the default code were cut to 1.375 to 1.75 ms, and the 30
 spread samples to a coarser offset sweep and a shorter branch run (design notes, loop notes
-16 and 17). No whole run of the commit with those changes has been made.
+16 and 17). The CI run of commit 1c93f30, which has those changes, passed in 6539 s on 8
+cores. That is inside CI's limit but still far over the 30 minutes aimed at.
 
 ## 5. Use
 
@@ -158,8 +159,10 @@ Two commands do all the set-up from a clean clone:
 
 Longer runs that are recorded but not part of CI are `make duty-skew` (the loop with P1's duty
 skewed), `make crossings` (block benches at the crossed corners, recorded in the illwake corner
-crossings), `make dip` (a supply dip with READY high) and `make drift-kit` (the loop drift on
-the kit's own resistors). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
+crossings), `make dip` (a supply dip with READY high), `make drift-kit` (the loop drift on
+the kit's own resistors), `make drift-mismatch` (the loop drift over three fixed-seed mismatch
+samples at tt) and `make restart` (EN dropped for one CKV cycle, and the loop released from the
+vco's top). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
 -0.0013 %, for P1's duty moved from 47.7 % to 40.9 % (wake at tt, rref, scbank and ota
 extracted).
 
