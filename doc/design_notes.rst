@@ -312,8 +312,8 @@ Figures are from schematic simulations of the block's own bench at the corner na
     is 66.1 degrees (loopgain, extracted ota).
 19. The drift_tc bench takes each mismatch sample through the sign-off's header, and the
     run-time xhigh_po copy keeps the kit's mismatch terms, as block runs of rref, bmref and the
-    ota offset at 0, 27 and 70 C showed for three samples. Two fixed-seed samples at tt drifted
-    by 69.6 and 38.4 ppm/C, against 42.9 ppm/C without mismatch (``make drift-mismatch``,
+    ota offset at 0, 27 and 70 C showed for three samples. Three fixed-seed samples at tt
+    drifted by 31.1 to 69.6 ppm/C, against 42.9 ppm/C without mismatch (``make drift-mismatch``,
     extracted rref, scbank and ota). In those samples the ota offset moved by -0.135 to
     -0.321 mV from 0 to 70 C, against +0.016 mV without mismatch. The runs do not show how much
     of the first sample's drift comes from that offset.
