@@ -317,6 +317,20 @@ Figures are from schematic simulations of the block's own bench at the corner na
     extracted rref, scbank and ota). In those samples the ota offset moved by -0.135 to
     -0.321 mV from 0 to 70 C, against +0.016 mV without mismatch. The runs do not show how much
     of the first sample's drift comes from that offset.
+20. The CI run of commit 9d121e7 did not end within CI's 7200 s, although the run of 1c93f30,
+    with the same benches, had passed in 6539 s. Two thirds of a core run's CPU time went on
+    the loop's settling from the preset, at the tolerances that only its record needs. Core
+    runs now settle at reltol 1e-3 and the default chgtol, where 1 ms of the run costs about a
+    quarter as much, and ngspice's stop, option and resume tighten them to reltol 1e-4 and
+    chgtol 1e-15 0.5 ms before the record opens. Against runs held tight throughout, the
+    settled frequency moved by -0.0008 % at code 28 and +0.00004 % at code 63 at tt, and by
+    -0.0013 % at code 28 at slow. The record's halves agreed within 0.0093 %, against 0.0063 %
+    for the tight runs. At code 28 and tt the run took 314 in place of 466 s of CPU (core runs
+    alone, three on the machine, one thread each, extracted rref, scbank and ota). Tightened
+    0.375 ms before the record, the frequency moved by -0.0037 % and the halves by 0.011 %, so
+    the margin stays at 0.5 ms. ``signoff sim`` of trimrange, trim, line and drift_tc at tt
+    then gave every figure within 0.005 % of the sign-off run of 3edac99 at each code and
+    temperature, with drift_standin at 42.5 ppm/C.
 
 8. Benches
 ==========

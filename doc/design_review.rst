@@ -394,10 +394,12 @@ limits; their figures are in the README's results.
    * - 53
      - The simulator's accuracy behind the frequency rows is not stated.
      - medium
-     - Core runs take reltol 1e-4, chgtol 1e-15 and steps up to 200 ns, whose windows scatter
-       by 0.0016 % against a run at reltol 1e-5 (design notes, loop note 13). Every window's
-       halves must agree to 0.02 %.
-     - the settled-frequency test in every core run, tests/test_measure.py
+     - Core runs record at reltol 1e-4, chgtol 1e-15 and steps up to 200 ns, whose windows
+       scatter by 0.0016 % against a run at reltol 1e-5 (design notes, loop note 13). They
+       settle before it at reltol 1e-3, which moved the settled frequency by 0.0013 % or less
+       (loop note 20). Every window's halves must agree to 0.02 %.
+     - the settled-frequency test in every core run, tests/test_measure.py and
+       tests/test_benches.py
    * - 54
      - The trim has thin margins: steps of 0.68 % leave 0.16 % of the 0.5 % row, the unit
        size leaves 4 % of room on the step row and 2 % on the range.

@@ -80,14 +80,14 @@ def _ngspice(setup, deck, name, minutes):
     return done.stdout
 
 
-def simulate(setup, name, body, signals, before="", minutes=60):
+def simulate(setup, name, body, signals, before="", minutes=60, run=("run",)):
     """Run one deck made of the header, the setup's models, cells and lines, and the body; return its table."""
     deck = setup.folder / f"{name}.sp"
     table = setup.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     deck.write_text("\n".join([
         *_head(setup, name, before), body,
-        ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        ".control", *run, "rusage time", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {table.name} {' '.join(signals)}", ".endc", ".end", ""]))
     _ngspice(setup, deck, name, minutes)
     return waves.read(table, signals)
@@ -102,11 +102,23 @@ def simulate(setup, name, body, signals, before="", minutes=60):
 CORE_RECORD = (1.375e-3, 1.75e-3)
 CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
+# The loop settles from the preset at reltol 1e-3 and the default chgtol, where a run costs a
+# quarter as much, and the tolerances tighten 0.5 ms before the record opens. In three runs the
+# settled frequency moved by 0.0013 % or less against runs held tight throughout (design notes, loop).
+SETTLE_OPTIONS = "reltol=1e-3 chgtol=1e-14"
+RECORD_OPTIONS = "reltol=1e-4 chgtol=1e-15"
+TIGHT_BEFORE_RECORD = 0.5e-3
+
 
 def core_deck(code, stop, extra=""):
     """The analog core alone from the preset, with the trim code given."""
-    return "\n".join([".option trtol=1 chgtol=1e-15", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
+    return "\n".join([f".option trtol=1 {SETTLE_OPTIONS}", f".param code={code}", ".param t_on=20u", ".param t_pre=0.5m",
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 200n", ".save v(ckv) i(vdda)"])
+
+
+def tightened_run(at):
+    """Control lines that run to the time given, tighten the tolerances and run on."""
+    return (f"stop when time > {at:g}", "run", "delete all", f"option {RECORD_OPTIONS}", "resume")
 
 
 # Core runs of one bench share the machine with every other bench of the sign-off run,
@@ -117,7 +129,8 @@ CORE_MINUTES = 180
 def locked_frequency(setup, name, code, before="", extra="", record=CORE_RECORD):
     """Settled CKV frequency of the core from the preset, read over the window record, in Hz."""
     settled, stop = record
-    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, CORE_MINUTES)
+    table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, CORE_MINUTES,
+                     tightened_run(settled - TIGHT_BEFORE_RECORD))
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
     return measure.settled_frequency(edges, settled, stop)
 

@@ -140,3 +140,18 @@ def test_parallel_runs_keep_their_order_and_fail_together(monkeypatch):
     assert loop.locked_frequencies([dict(setup=None, name=f"run{code}", code=code) for code in (0, 1, 2)]) == [0, 1000, 2000]
     with pytest.raises(loop.RunError):
         loop.locked_frequencies([dict(setup=None, name="good", code=2), dict(setup=None, name="bad", code=1)])
+
+
+@pytest.mark.parametrize("record, switch", [(loop.CORE_RECORD, "0.000875"), (loop.CORE_RECORD_SLOWEST, "0.001")])
+def test_core_runs_tighten_half_a_millisecond_before_the_record(monkeypatch, record, switch):
+    seen = {}
+
+    def fake(setup, name, body, signals, before, minutes, run):
+        seen.update(body=body, run=run)
+        raise loop.RunError("no simulator here")
+
+    monkeypatch.setattr(loop, "simulate", fake)
+    with pytest.raises(loop.RunError):
+        loop.locked_frequency(None, "probe", 28, record=record)
+    assert ".option trtol=1 reltol=1e-3 chgtol=1e-14" in seen["body"].split("\n")
+    assert seen["run"] == (f"stop when time > {switch}", "run", "delete all", "option reltol=1e-4 chgtol=1e-15", "resume")

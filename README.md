@@ -123,30 +123,30 @@ below comes from the same run.
 
 ## 4. Run time
 
-The clean-clone `.ci/run` of commit 3edac99 took 8067 s on this machine's 8 cores, of which
-the sign-off's spec check took 7995 s. That is over CI's limit of 7200 s and far over the 30
-minutes aimed at, and it stands in signoff/pending (ci_time). Each loop transient of the core
-costs about 2000 time points per CKV cycle, 1900 of them on the edges of the noc and the vco,
-and it must run from the preset until its halves agree to 0.02 %.
+CI aims at 30 minutes, and the sign-off run is far over that. The clean-clone `.ci/run` of
+commit 3edac99 took 8067 s on this machine's 8 cores. The CI run of commit 1c93f30 passed in
+6539 s, and that of commit 9d121e7, with the same benches, did not end within CI's 7200 s. The
+figure stands in signoff/pending (ci_time).
 
-Core runs take sign-off's reltol of 1e-4 with a charge tolerance of 1e-15 C, since at the
-default 1e-14 C the simulator's own error moved 0.125 ms windows of a settled run by 0.03 %
-(design notes, loop notes 11 to 17). The analysis times below are as ngspice prints them
-(`rusage time`). Inside the sign-off run up to 20 runs shared the 8 cores, so they are wall
-times, two to three times each run's CPU time.
+Most of the time goes on the loop transients of the core. Each costs about 2000 time points per
+CKV cycle, 1900 of them on the edges of the noc and the vco, and must run from the preset until
+the halves of its record agree to 0.02 %. The record needs reltol 1e-4 and a charge tolerance
+of 1e-15 C, since at the default 1e-14 C the simulator's own error moved 0.125 ms windows of a
+settled run by 0.03 % (design notes, loop notes 11 to 17). The settling before it does not, so
+a core run settles at reltol 1e-3 and the default charge tolerance and tightens both 0.5 ms
+before its record opens (loop note 20). The CPU times below are of core runs alone, one thread
+each, with two to six other runs on the machine (rref, scbank and ota extracted).
 
-| run | analysis time |
-|---|---|
-| core run of 2.5 ms at tt, trimrange deck at code 63, rref, scbank and ota extracted, reltol 1e-4 and chgtol 1e-15, seven other runs on the machine | 488 s |
-| the same deck at reltol 3e-5 and the default chgtol, five other runs | 488 s |
-| the same deck at reltol 1e-4 and the default chgtol, five other runs | 335 s |
-| core runs of 2.0 ms inside the sign-off run of 3edac99 (trim, line, drift_tc) | 1262 to 2807 s |
-| whole-macro wake runs of 6.1 ms at reltol 1e-3 inside that run | 936 to 2808 s |
+| core run | tolerances | CPU time |
+|---|---|---|
+| code 28 at tt, 1.75 ms | tight throughout | 466 s |
+| code 28 at tt, 1.75 ms | tightened at 0.875 ms | 314 s |
+| code 63 at tt, 2.5 ms | tight throughout | 603 s |
+| code 63 at tt, 2.5 ms | tightened at 0.875 ms | 441 s |
 
-After that run, the core runs near the default code were cut to 1.375 to 1.75 ms, and the 30
-spread samples to a coarser offset sweep and a shorter branch run (design notes, loop notes
-16 and 17). The CI run of commit 1c93f30, which has those changes, passed in 6539 s on 8
-cores. That is inside CI's limit but still far over the 30 minutes aimed at.
+Inside a sign-off run up to 20 runs share the 8 cores, and ngspice's analysis times there are
+wall times. In the run of 3edac99, core runs of 2.0 ms took 1262 to 2807 s and whole-macro
+wake runs of 6.1 ms at reltol 1e-3 took 936 to 2808 s.
 
 ## 5. Use
 
