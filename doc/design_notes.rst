@@ -330,7 +330,8 @@ Figures are from schematic simulations of the block's own bench at the corner na
     0.375 ms before the record, the frequency moved by -0.0037 % and the halves by 0.011 %, so
     the margin stays at 0.5 ms. ``signoff sim`` of trimrange, trim, line and drift_tc at tt
     then gave every figure within 0.005 % of the sign-off run of 3edac99 at each code and
-    temperature, with drift_standin at 42.5 ppm/C.
+    temperature, with drift_standin at 42.5 ppm/C. The clean-clone ``.ci/run`` of d642c51
+    then took 5662 s, with every row that has a bench met.
 
 8. Benches
 ==========

@@ -38,7 +38,7 @@ The macro has the pins below, all in one 1.62 V to 1.98 V domain.
 
 ## 2. Results
 
-The table below holds the figures of the sign-off run of commit 3edac99 (`.ci/run` on a clean
+The table below holds the figures of the sign-off run of commit d642c51 (`.ci/run` on a clean
 clone on 8 cores, 2026-12-24), with rref, scbank and ota extracted and the other blocks from
 their schematics. It ended with SIGNOFF OPEN: every row with a bench was met, and the rows
 without one stand in signoff/pending. A whole run writes every row, with its status, to
@@ -49,14 +49,14 @@ build/signoff/illwake/spec/table.md.
 | lock_typical | min 32.113, max 33.423 | 32.83 (tt) | kHz |
 | lock | min 26.214, max 39.322 | 32.46 (fast), 34.09 (slow), 32.83 (tt) | kHz |
 | clock_swing | min 90 | 100 (fast), 100 (slow), 100 (tt) | % of VDD |
-| trim_accuracy | max 0.5 | 0.3177 (fast), 0.08069 (slow), 0.1137 (tt) | % |
+| trim_accuracy | max 0.5 | 0.3171 (fast), 0.07546 (slow), 0.1118 (tt) | % |
 | trim_confirmed | min 1 | 1 (fast), 1 (slow), 1 (tt) |  |
-| trim_up | min 20 | 21.1 (fast), 20.49 (slow), 20.82 (tt) | % |
+| trim_up | min 20 | 21.1 (fast), 20.5 (slow), 20.83 (tt) | % |
 | trim_down | min 20 | 21.22 (fast), 20.99 (slow), 21.12 (tt) | % |
 | trim_step | max 0.7 | 0.6889 (fast), 0.6807 (slow), 0.6834 (tt) | % |
 | drift | max 150 | not run in CI, its bench runs by `make drift-kit` (signoff/pending) | ppm/C |
 | drift_stretch | max 60 | not run in CI, as drift | ppm/C |
-| line | max 1 | 0.1481 (fast), 0.1478 (slow), 0.1456 (tt) | %/V |
+| line | max 1 | 0.1557 (fast), 0.1796 (slow), 0.167 (tt) | %/V |
 | active_current | max 350 | 147.5 (tt) | nA |
 | pd_current | max 10 | 1.117 (fast) | nA |
 | pd_outputs_low | max 0.1 | 3.588e-08 (fast), 3.271e-09 (slow), 4.672e-09 (tt) | V |
@@ -64,7 +64,7 @@ build/signoff/illwake/spec/table.md.
 | no_early_edge | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | ready_accuracy | max 2 | 0.3019 (fast), 0.2153 (slow), 0.2655 (tt) | % |
 | clean_stop | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
-| spread | max 0.03 | 0.008203 (tt, sigma/mean of 30 samples) | |
+| spread | max 0.03 | 0.008291 (tt, sigma/mean of 30 samples) | |
 | loop_stability | max 20 | 14.91 (fast), 3.566 (slow), 9.445 (tt) | % |
 | bm_startup | max 200 | 52.1 (fast), 107.5 (slow), 20.73 (tt) | us |
 | model_match | max 1 | no bench built | % |
@@ -76,8 +76,8 @@ build/signoff/illwake/spec/table.md.
 | flow_setup_fast | min 0 | no bench built | ns |
 | flow_hold_slow | min 0 | no bench built | ns |
 | flow_hold_fast | min 0 | no bench built | ns |
-| drift_standin | max 150 | 69.41 (fast), 29.75 (slow), 42.88 (tt) | ppm/C |
-| trim_prediction | min -0.05, max 0.05 | 0.02764 (fast), -0.002734 (slow), 0.01407 (tt) | % |
+| drift_standin | max 150 | 69.2 (fast), 29.79 (slow), 42.46 (tt) | ppm/C |
+| trim_prediction | min -0.05, max 0.05 | 0.02703 (fast), 0.002483 (slow), 0.01599 (tt) | % |
 | preset_overshoot | max 5 | 0.1892 (fast), 0.168 (slow), 0.1669 (tt) | % |
 | preset_settling | max 350 | 66.16 (fast), 315.2 (slow), 180.2 (tt) | us |
 | preset_ringing | max 5 | 0.3109 (fast), 0.2814 (slow), 0.2587 (tt) | % |
@@ -124,9 +124,11 @@ below comes from the same run.
 ## 4. Run time
 
 CI aims at 30 minutes, and the sign-off run is far over that. The clean-clone `.ci/run` of
-commit 3edac99 took 8067 s on this machine's 8 cores. The CI run of commit 1c93f30 passed in
-6539 s, and that of commit 9d121e7, with the same benches, did not end within CI's 7200 s. The
-figure stands in signoff/pending (ci_time).
+commit d642c51 took 5662 s on this machine's 8 cores, of which the sign-off's spec check took
+5575 s. Before its core runs settled at loose tolerances, the CI run of commit 1c93f30 passed
+in 6539 s, and that of commit 9d121e7, with the same benches, did not end within CI's 7200 s.
+The clean-clone run of commit 3edac99, with longer core records, took 8067 s here. The figure
+stands in signoff/pending (ci_time).
 
 Most of the time goes on the loop transients of the core. Each costs about 2000 time points per
 CKV cycle, 1900 of them on the edges of the noc and the vco, and must run from the preset until
