@@ -318,8 +318,8 @@ Figures are from schematic simulations of the block's own bench at the corner na
     -0.321 mV from 0 to 70 C, against +0.016 mV without mismatch. The runs do not show how much
     of the first sample's drift comes from that offset.
 20. The CI run of commit 9d121e7 did not end within CI's 7200 s, although the run of 1c93f30,
-    with the same benches, had passed in 6539 s. Two thirds of a core run's CPU time went on
-    the loop's settling from the preset, at the tolerances that only its record needs. Core
+    with the same benches, had passed in 6539 s. Of a core run's 1.75 ms, 1.375 ms are the
+    loop's settling from the preset, which ran at the tolerances that only its record needs. Core
     runs now settle at reltol 1e-3 and the default chgtol, where 1 ms of the run costs about a
     quarter as much, and ngspice's stop, option and resume tighten them to reltol 1e-4 and
     chgtol 1e-15 0.5 ms before the record opens. Against runs held tight throughout, the

@@ -102,7 +102,7 @@ def simulate(setup, name, body, signals, before="", minutes=60, run=("run",)):
 CORE_RECORD = (1.375e-3, 1.75e-3)
 CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
-# The loop settles from the preset at reltol 1e-3 and the default chgtol, where a run costs a
+# The loop settles from the preset at reltol 1e-3 and the default chgtol, where 1 ms costs a
 # quarter as much, and the tolerances tighten 0.5 ms before the record opens. In three runs the
 # settled frequency moved by 0.0013 % or less against runs held tight throughout (design notes, loop).
 SETTLE_OPTIONS = "reltol=1e-3 chgtol=1e-14"
