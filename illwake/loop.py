@@ -103,10 +103,11 @@ CORE_RECORD = (1.375e-3, 1.75e-3)
 CORE_RECORD_SLOWEST = (1.5e-3, 2.5e-3)
 
 # The loop settles from the preset at reltol 1e-3 and the default chgtol, where 1 ms costs a
-# quarter as much, and the tolerances tighten 0.5 ms before the record opens. In three runs the
-# settled frequency moved by 0.0013 % or less against runs held tight throughout (design notes, loop).
+# quarter as much, and 0.5 ms before the record opens it returns to the header's reltol with
+# chgtol 1e-15. In three runs the settled frequency moved by 0.0013 % or less against runs held
+# tight throughout (design notes, loop).
 SETTLE_OPTIONS = "reltol=1e-3 chgtol=1e-14"
-RECORD_OPTIONS = "reltol=1e-4 chgtol=1e-15"
+RECORD_CHGTOL = "chgtol=1e-15"
 TIGHT_BEFORE_RECORD = 0.5e-3
 
 
@@ -116,9 +117,17 @@ def core_deck(code, stop, extra=""):
                       inline(ROOT / "benches/core.inc"), extra, f".tran 100n {stop:g} 0 200n", ".save v(ckv) i(vdda)"])
 
 
-def tightened_run(at):
-    """Control lines that run to the time given, tighten the tolerances and run on."""
-    return (f"stop when time > {at:g}", "run", "delete all", f"option {RECORD_OPTIONS}", "resume")
+def record_options(header):
+    """The header's reltol and the record's charge tolerance, as an option line's settings."""
+    found = re.search(r"^\.option\b.*?\b(reltol=\S+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise RunError(f"{header} sets no reltol")
+    return f"{found[1]} {RECORD_CHGTOL}"
+
+
+def tightened_run(at, options):
+    """Control lines that run to the time given, set the options and run on."""
+    return (f"stop when time > {at:g}", "run", "delete all", f"option {options}", "resume")
 
 
 # Core runs of one bench share the machine with every other bench of the sign-off run,
@@ -130,7 +139,7 @@ def locked_frequency(setup, name, code, before="", extra="", record=CORE_RECORD)
     """Settled CKV frequency of the core from the preset, read over the window record, in Hz."""
     settled, stop = record
     table = simulate(setup, name, core_deck(code, stop, extra), ["v(ckv)", "i(vdda)"], before, CORE_MINUTES,
-                     tightened_run(settled - TIGHT_BEFORE_RECORD))
+                     tightened_run(settled - TIGHT_BEFORE_RECORD, record_options(setup.header)))
     edges = measure.crossings(table["time"], table["v(ckv)"], setup.vdd / 2, True)
     return measure.settled_frequency(edges, settled, stop)
 

@@ -143,7 +143,9 @@ def test_parallel_runs_keep_their_order_and_fail_together(monkeypatch):
 
 
 @pytest.mark.parametrize("record, switch", [(loop.CORE_RECORD, "0.000875"), (loop.CORE_RECORD_SLOWEST, "0.001")])
-def test_core_runs_tighten_half_a_millisecond_before_the_record(monkeypatch, record, switch):
+def test_core_runs_tighten_half_a_millisecond_before_the_record(tmp_path, monkeypatch, record, switch):
+    setup = setup_in(tmp_path, "")
+    setup.header.write_text(".param vdd=1.8\n.option seed=1 method=gear klu reltol=2e-5\n")
     seen = {}
 
     def fake(setup, name, body, signals, before, minutes, run):
@@ -152,6 +154,13 @@ def test_core_runs_tighten_half_a_millisecond_before_the_record(monkeypatch, rec
 
     monkeypatch.setattr(loop, "simulate", fake)
     with pytest.raises(loop.RunError):
-        loop.locked_frequency(None, "probe", 28, record=record)
+        loop.locked_frequency(setup, "probe", 28, record=record)
     assert ".option trtol=1 reltol=1e-3 chgtol=1e-14" in seen["body"].split("\n")
-    assert seen["run"] == (f"stop when time > {switch}", "run", "delete all", "option reltol=1e-4 chgtol=1e-15", "resume")
+    assert seen["run"] == (f"stop when time > {switch}", "run", "delete all", "option reltol=2e-5 chgtol=1e-15", "resume")
+
+
+@pytest.mark.parametrize("header", [".option seed=1 method=gear klu\n", "* .option reltol=1e-4\n", ""])
+def test_a_header_without_reltol_fails(tmp_path, header):
+    (tmp_path / "header.spice").write_text(header)
+    with pytest.raises(loop.RunError):
+        loop.record_options(tmp_path / "header.spice")
