@@ -87,7 +87,7 @@ pytest: seq
 signoff: netlists layout seq
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	    case $$config in *.limits.toml|*.cells.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done

@@ -157,7 +157,7 @@ Two commands do all the set-up from a clean clone:
 | command | what it does |
 |---|---|
 | `make` | builds the netlists, the drawn core and the sequencer, then runs the wake-up bench at the typical corner and prints frequency, active current and ready time |
-| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on every configuration in signoff/ that is not an included part |
 
 Longer runs that are recorded but not part of CI are `make duty-skew` (the loop with P1's duty
 skewed), `make crossings` (block benches at the crossed corners, recorded in the illwake corner
@@ -186,5 +186,5 @@ prints.
 | illwake/ | measurement code, the loop-gain model and the command benches, in Python |
 | tests/ | pytest tests of the measurement code and the co-simulated sequencer; planted faults |
 | tools/ | generators of the scbank schematic and the layout pictures, the duty-skew run, and the configurations of the crossings, supply-dip and kit-run drift runs |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits, the kit and cells that every run includes, and the pending list |
 | doc/ | architecture, design review, design notes, crossings and layout pictures |
