@@ -382,9 +382,12 @@ limits; their figures are in the README's results.
      - EN low for one CKV cycle, or a fast power-up, can restart RUN before bmref's kick has
        recharged, and the reference stays at zero.
      - medium
-     - None yet.
+     - None needed. After each drop the reference started again: RUN was low for 9.5 to
+       31 us, CKV came back 75 to 255 us and READY 2.17 to 2.21 ms after EN rose, and the
+       frequency after the late drop was within 0.01 % of the one before (restart at tt, slow
+       and fast, extracted rref, scbank and ota).
      - ``make restart`` (restart, EN low for 31 us in the preset and with READY high), run at
-       tt and fast, listed in signoff/pending (short_restart)
+       tt, slow and fast
    * - 52
      - The gate that senses D3 conducts through its slow ramp, and the current budget has
        little room.
