@@ -95,7 +95,7 @@ signoff: netlists layout seq
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
 # the block benches at the crossed corners (corner crossings), the supply dip
 # with READY high, the loop drift on the kit's own resistors, and the short
-# restart and the loop released from the vco's top, at each corner, and the
+# restart and the loop released from far above its lock, at each corner, and the
 # loop drift over fixed-seed mismatch samples at typical
 duty-skew:
 	tools/duty_skew.sh

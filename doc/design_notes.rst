@@ -356,6 +356,15 @@ Figures are from schematic simulations of the block's own bench at the corner na
 6. The false-lock core run, released at 0.3 ms from VCTRL forced to VDD and recorded to 2 ms at
    chgtol 1e-15, had not finished after 90 minutes at tt, so it gave no figure. The run did not
    show which part of it is slow.
+7. With VCTRL at VDD the vco runs near 70 MHz at tt, and the false-lock run cost 46 s of CPU a
+   microsecond there (a copy of the run to 26 us at reltol 1e-3), so its 0.28 ms at the top
+   could not end. VCTRL is now forced from a replica of the vco's control device at 64 nA,
+   sixteen times the preset's 4 nA, which runs CKV at 418 kHz to 1.05 MHz over the corners,
+   above the 1/(4d) of some 200 kHz where P2 stops rising. The run settles at reltol 1e-3 and
+   tightens 0.5 ms before its 0.4 ms record, as the core runs do. Recorded to 3 ms, the loop
+   at tt and slow still rang in that record (halves 0.032 % apart at tt), so the run now lasts
+   4 ms and takes 15 to 26 minutes of analysis (falselock, tt, slow and fast, extracted rref,
+   scbank and ota).
 
 9. Layout
 =========

@@ -283,9 +283,12 @@ limits; their figures are in the README's results.
      - A CKV above 1/(4d), some 200 kHz, never lets P2 rise, so VHOLD climbs and the loop
        drives the vco faster still and stays there.
      - low
-     - None yet. No event in the plan brings CKV near that range.
-     - ``make restart`` (falselock, the loop released from VCTRL at VDD), which gave no figure
-       at tt within 90 minutes, listed in signoff/pending (false_lock)
+     - None needed. Released from 626 kHz at tt, 1.05 MHz at slow and 418 kHz at fast, VCTRL
+       fell from the release on, and the loop settled within 0.5 % of its lock 2.02, 2.26 and
+       1.96 ms later (falselock, extracted rref, scbank and ota). No event in the plan brings
+       CKV near that range.
+     - ``make restart`` (falselock, VCTRL forced from a replica of the vco's control device at
+       sixteen times the preset's current, then released), run at tt, slow and fast
    * - 38
      - Drift predicted from block benches signs a transistor row from a model, and a check at 27
        and 70 C alone says nothing of the cold end, where the ota's gm and the bias are lowest.

@@ -366,27 +366,39 @@ def restart(table, vdd, within=3e-3, window=0.5e-3, tolerance=1e-3):
     return figures
 
 
-def falselock(table, vdd, forced=50e-6, window=0.4e-3, tolerance=2e-4, band=5e-4):
-    """Figures of the core loop released from VCTRL forced to the fast rail.
+def falselock(table, vdd, forced=50e-6, window=0.4e-3, tolerance=2e-4, band=5e-3, runaway=0.05):
+    """Figures of the core loop released from VCTRL forced above its lock.
 
     The loop is back when its frequency over the last window is settled (halves within the
-    tolerance) and below half the forced one. A loop that sticks or still moves is not back.
+    tolerance) and below half the forced one. The bench stops a run whose VCTRL climbs by the
+    runaway step above the forced level, and such a loop, or one that sticks or still moves, is
+    not back. The return is timed to a band of 0.5 %, since the loose tolerances of the return
+    scatter eight-cycle averages by some 0.04 %.
     """
     time, half = table["time"], vdd / 2
     release = first(crossings(time, table["v(force)"], half, False), what="release of VCTRL")
-    if time[-1] - release < 2 * window:
-        raise MeasureError("the record ends too soon after VCTRL is released")
     loop_rise = crossings(time, table["v(ckv)"], half, True)
     top = mean_frequency(loop_rise, release - forced, release)
+    level = average(time, table["v(vtop)"], release - forced, release)
+    figures = {"f_forced_khz": top / 1e3, "v_forced_v": level}
+    if table["v(xcore.vctrl)"][-1] > level + runaway:
+        figures.update(back=0, ran_away=1, vctrl_end_v=table["v(xcore.vctrl)"][-1])
+        return figures
+    if time[-1] - release < 2 * window:
+        raise MeasureError("the record ends too soon after VCTRL is released")
     end = mean_frequency(loop_rise, time[-1] - window, time[-1])
-    figures = {"f_forced_khz": top / 1e3, "f_end_khz": end / 1e3,
-               "vctrl_end_v": average(time, table["v(xcore.vctrl)"], time[-1] - window, time[-1]),
-               "vhold_end_v": average(time, table["v(xcore.vhold)"], time[-1] - window, time[-1])}
+    figures.update(f_end_khz=end / 1e3, ran_away=0,
+                   vctrl_end_v=average(time, table["v(xcore.vctrl)"], time[-1] - window, time[-1]),
+                   vhold_end_v=average(time, table["v(xcore.vhold)"], time[-1] - window, time[-1]))
     try:
         settled_frequency(loop_rise, time[-1] - window, time[-1], tolerance)
     except MeasureError:
         figures["back"] = 0
         return figures
+    figures["back"] = int(end < top / 2)
+    if figures["back"]:
+        figures["t_back_ms"] = cycle_settling(loop_rise, release, end, band) * 1e3
+    return figures
     figures["back"] = int(end < top / 2)
     if figures["back"]:
         figures["t_back_ms"] = cycle_settling(loop_rise, release, end, band) * 1e3

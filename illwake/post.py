@@ -13,7 +13,7 @@ SIGNALS = {"wake": ["v(en)", "v(clk)", "v(ready)", "i(vdda)", "v(xdut.ckv)", "v(
            "ramp": ["v(vdda)", "v(en)", "v(clk)", "v(ready)", "v(xdut.por)"],
            "dip": ["v(vdda)", "v(en)", "v(clk)", "v(ready)", "v(xdut.ckv)", "v(xdut.run)"],
            "restart": ["v(en)", "v(clk)", "v(ready)", "v(xdut.ckv)", "v(xdut.run)"],
-           "falselock": ["v(ckv)", "v(force)", "v(xcore.vctrl)", "v(xcore.vhold)"],
+           "falselock": ["v(ckv)", "v(force)", "v(xcore.vctrl)", "v(xcore.vhold)", "v(vtop)"],
            "bmstart": ["v(run)", "i(vir)", "i(visc)", "i(vibota)", "i(vibvco)", "i(vibnoc)", "i(vdd)"]}
 
 

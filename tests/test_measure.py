@@ -521,22 +521,30 @@ def test_restart_refuses_a_short_record_and_no_drop():
         measure.restart(table, VDD)
 
 
-def released_table(top, tau, release=0.3e-3, stop=2e-3):
+def released_table(top, tau, release=0.3e-3, stop=2e-3, climb=0.0):
+    """The core loop forced at 0.75 V to the top frequency, then returning with tau.
+
+    A climb makes VCTRL rise after the release by that much at the end of the record.
+    """
     time = grid(stop)
     frequency = np.where(time < release, top, F0 + (top - F0) * np.exp(-(time - release) / tau))
     phase = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    after = np.clip((time - release) / (stop - release), 0, 1)
+    vctrl = np.where(time < release, 0.75, 0.6 + 0.15 * (climb != 0) + climb * after)
     return {"time": time, "v(ckv)": np.where(phase % 1.0 < 0.5, VDD, 0.0),
-            "v(force)": VDD * (time < release), "v(xcore.vctrl)": np.full_like(time, 0.6),
-            "v(xcore.vhold)": np.full_like(time, 0.2)}
+            "v(force)": VDD * (time < release), "v(xcore.vctrl)": vctrl,
+            "v(xcore.vhold)": np.full_like(time, 0.2), "v(vtop)": np.full_like(time, 0.75)}
 
 
 def test_falselock_return_known_answer():
     figures = measure.falselock(released_table(250e3, 0.1e-3), VDD)
     assert figures["f_forced_khz"] == pytest.approx(250, rel=1e-3)
+    assert figures["v_forced_v"] == pytest.approx(0.75)
     assert figures["f_end_khz"] == pytest.approx(F0 / 1e3, rel=1e-3)
-    assert figures["back"] == 1
-    # 0.1 ms times ln(217 kHz / 16.4 Hz), and up to 8 cycles of the running average
-    assert 0.95 <= figures["t_back_ms"] <= 1.25
+    assert figures["back"] == 1 and figures["ran_away"] == 0
+    assert figures["vctrl_end_v"] == pytest.approx(0.6)
+    # 0.1 ms times ln(217 kHz / 164 Hz), and up to 8 cycles of the running average
+    assert 0.70 <= figures["t_back_ms"] <= 0.97
 
 
 def test_falselock_stuck_at_the_top_is_not_back():
@@ -545,8 +553,27 @@ def test_falselock_stuck_at_the_top_is_not_back():
     assert "t_back_ms" not in figures
 
 
+@pytest.mark.parametrize("climb, ran_away", [(0.06, 1), (-0.06, 0)])
+def test_falselock_runaway_stop_is_not_back(climb, ran_away):
+    table = released_table(250e3, 1e9, stop=0.5e-3, climb=climb)
+    if ran_away:
+        figures = measure.falselock(table, VDD)
+        assert figures["back"] == 0 and figures["ran_away"] == 1
+        assert figures["vctrl_end_v"] == pytest.approx(0.81, abs=1e-3)
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.falselock(table, VDD)
+
+
 def test_falselock_without_release_fails():
     table = released_table(250e3, 0.1e-3)
     table["v(force)"] = np.full_like(table["time"], VDD)
     with pytest.raises(measure.MeasureError):
+        measure.falselock(table, VDD)
+
+
+def test_falselock_without_the_forced_level_fails():
+    table = released_table(250e3, 0.1e-3)
+    del table["v(vtop)"]
+    with pytest.raises(KeyError):
         measure.falselock(table, VDD)
