@@ -100,7 +100,7 @@ signoff: netlists layout seq
 duty-skew:
 	tools/duty_skew.sh
 
-crossings: netlists layout
+crossings: netlists layout seq
 	signoff run tools/crossings.toml | tee build/crossings.log
 
 dip: netlists layout seq
