@@ -44,7 +44,7 @@ ota         INP INN OUT IB RUN PRE IBVCO VDD VSS           PMOS-input folded cas
                                                            device biased at IBVCO
 vco         VCTRL RUN CKV VDD VSS                          three-stage current-starved ring with a restoring stage
 noc         CK RUN IB P1 P1B P2 P2B PS PSB VDD VSS         two starved delay nodes, each followed by a restoring
-                                                           stage, a sample timer of plain gates, and plain line
+                                                           stage, a charge-balanced sample timer, and plain line
                                                            drivers
 por         VDD VSS POR                                    power-on reset without static current
 =========== ============================================== =====================================================
@@ -62,10 +62,11 @@ With d the delay of one starved node and its restoring stage (0.9 to 1.2 us over
 w the delay of the sample timer, and CK being CKV:
 
 * P2 falls at once when CK rises, and P1 rises d later.
-* PS rises when CK falls and lasts w, 0.30 to 0.49 us over the corners (nocbench). The timer
-  node D3 ramps from CK falling, and PS ends once D3 comes within a PMOS threshold of VDD.
+* PS rises when CK falls and lasts w, near 0.4 us (section 3.1). PS ends when the timer node
+  D3 climbs back to the trip of XF.
 * P1 falls 9 to 12 ns after PS, through an L = 8 um inverter into a 3 x 3 um MIM.
-* P2 rises d after K1, which itself rises d after CK falls.
+* P2 rises d after K1, which itself rises d after CK falls. P2 also waits for X1 low and for
+  P1 low, so it cannot overlap P1 while the bias starts and the delays are long.
 
 So the held sample is VSC at the instant P1 opens, within the ramp of VSC over about 10 ns,
 and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out of f. The PS
@@ -77,10 +78,23 @@ top of it: VSC still ramps during the 9 to 12 ns from PS to P1, and PS injects c
 hold node as it falls. Both are inside every loop run and inside the trim bench's branch deck,
 which clocks the real noc and scbank, so the computed code carries them.
 
-The sample timer keeps its width over the corners because its threshold follows VDD less a
-PMOS threshold, which is lowest where the bias current is lowest. No node of the noc has
-positive feedback that a fast edge can close within one simulator step: each restoring stage
-follows a slow delay node, and the sample timer and its gates have no loop at all.
+3.1 Sample timer
+----------------
+
+While CK is high a sink of four stacks of ten units pulls D3 down. While PS is high 24 units
+from VBP pull it up some 36 times faster, and PS ends when D3 reaches the trip of XF.
+D3 stops there, so each cycle restores exactly the charge removed while CK was high, and
+
+  w = (I_sink / I_up)·t_high,
+
+with t_high the high time of CK. The bias current, the trip level, the capacitance of D3 and
+the gate delays all drop out: a late trip leaves D3 higher and shortens the next PS by the
+same charge. What remains is the ratio of the sink to the pull-up units, and the mismatch of
+that ratio, to which the sink, the 24 units and the mirrors between IB and VBP contribute.
+MNBM and MPB are therefore each five stacks of five units, with the ratio of one unit. The
+loop through XF, ES, EB, PS and PSB back to D3 is negative, so no node of the noc has
+positive feedback that a fast edge can close within one simulator step. Note that w follows
+the duty of CK, which is 50 % on nocbench.
 
 4. Loop
 =======

@@ -216,6 +216,48 @@ def bmstart(table, vdd, band=0.05, final_span=50e-6):
     return figures
 
 
+def above_spans(value, level):
+    """Start and end, as shares of each step, of the part of each step where value >= level."""
+    before, after = value[:-1], value[1:]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        cross = np.clip((level - before) / (after - before), 0.0, 1.0)
+    start = np.where(before >= level, 0.0, np.where(after >= level, cross, 1.0))
+    end = np.where(before >= level, np.where(after >= level, 1.0, cross), 1.0)
+    return start, np.maximum(end, start)
+
+
+def both_high(time, first_value, second_value, level, after=-np.inf):
+    """Time over which both values are at or above level, after a given time.
+
+    Each value is taken as linear between points, so an overlap shorter than a step is still seen.
+    """
+    first_start, first_end = above_spans(first_value, level)
+    second_start, second_end = above_spans(second_value, level)
+    step = np.diff(time)
+    start = time[:-1] + step * np.maximum(first_start, second_start)
+    end = time[:-1] + step * np.minimum(first_end, second_end)
+    start = np.maximum(start, after)
+    return float(np.sum(np.clip(end - start, 0.0, None)))
+
+
+def nocstart(table, vdd):
+    """Time over which P1 and P2 are both above VDD/2 from RUN rising, and the phases seen."""
+    time, half = table["time"], vdd / 2
+    run = first(crossings(time, table["v(run)"], half, True), what="rising RUN")
+    p1, p2 = table["v(p1)"], table["v(p2)"]
+    p1_rises = crossings(time, p1, half, True)
+    p2_rises = crossings(time, p2, half, True)
+    p1_pulses, p2_pulses = int(np.sum(p1_rises >= run)), int(np.sum(p2_rises >= run))
+    if p1_pulses < 2 or p2_pulses < 2:
+        raise MeasureError(f"{p1_pulses} P1 and {p2_pulses} P2 pulses after RUN, two of each at least")
+    return {
+        "overlap_ns": both_high(time, p1, p2, half, run) * 1e9,
+        "p1_pulses": p1_pulses,
+        "p2_pulses": p2_pulses,
+        "first_p2_us": (p2_rises[p2_rises >= run][0] - run) * 1e6,
+    }
+
+
 def stop(table, vdd, whole=0.8):
     """Figures of EN falling while CLK runs: cut pulses, the last pulse and the bias turn-off."""
     time, half = table["time"], vdd / 2

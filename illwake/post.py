@@ -14,6 +14,7 @@ SIGNALS = {"wake": ["v(en)", "v(clk)", "v(ready)", "i(vdda)", "v(xdut.ckv)", "v(
            "dip": ["v(vdda)", "v(en)", "v(clk)", "v(ready)", "v(xdut.ckv)", "v(xdut.run)"],
            "restart": ["v(en)", "v(clk)", "v(ready)", "v(xdut.ckv)", "v(xdut.run)"],
            "falselock": ["v(ckv)", "v(force)", "v(xcore.vctrl)", "v(xcore.vhold)"],
+           "nocstart": ["v(run)", "v(p1)", "v(p2)"],
            "bmstart": ["v(run)", "i(vir)", "i(visc)", "i(vibota)", "i(vibvco)", "i(vibnoc)", "i(vdd)"]}
 
 

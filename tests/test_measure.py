@@ -352,6 +352,82 @@ def test_bmstart_without_run_fails():
 
 
 # ------------------------------------------------------------------------------
+# noc start-up
+# ------------------------------------------------------------------------------
+
+RUN_AT = 5e-6
+PERIOD = 1 / F0
+
+
+def phases_table(p2_lead, cycles=10, step=1e-9):
+    """P1 high for 45 % of each cycle from RUN, P2 rising p2_lead before P1 falls."""
+    time = np.arange(0, RUN_AT + cycles * PERIOD, step)
+    p1 = square(time, F0, RUN_AT, duty=0.45)
+    p2 = square(time, F0, RUN_AT, duty=0.45, delay=0.45 * PERIOD - p2_lead)
+    return {"time": time, "v(run)": np.where(time < RUN_AT, 0.0, VDD), "v(p1)": p1, "v(p2)": p2}
+
+
+def test_nocstart_overlap_known_answer():
+    figures = measure.nocstart(phases_table(300e-9), VDD)
+    assert figures["overlap_ns"] == pytest.approx(10 * 300, rel=0.01)
+    assert figures["p1_pulses"] == 10
+
+
+def test_nocstart_overlap_scales_with_the_overlap():
+    short = measure.nocstart(phases_table(150e-9), VDD)["overlap_ns"]
+    long = measure.nocstart(phases_table(300e-9), VDD)["overlap_ns"]
+    assert long / short == pytest.approx(2.0, rel=0.02)
+
+
+def test_nocstart_gap_is_not_an_overlap():
+    assert measure.nocstart(phases_table(-300e-9), VDD)["overlap_ns"] == 0
+
+
+def test_nocstart_takes_either_phase_first():
+    table = phases_table(300e-9)
+    table["v(p1)"], table["v(p2)"] = table["v(p2)"], table["v(p1)"]
+    assert measure.nocstart(table, VDD)["overlap_ns"] == pytest.approx(10 * 300, rel=0.01)
+
+
+def test_nocstart_overlap_inside_one_step():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6])
+    table = {"time": time, "v(run)": np.array([0, VDD, VDD, VDD, VDD, VDD, VDD, VDD, VDD]),
+             "v(p1)": np.array([0, VDD, 0, VDD, 0, VDD, 0, 0, 0]),
+             "v(p2)": np.array([0, 0, VDD, 0, VDD, 0, VDD, 0, 0])}
+    assert measure.nocstart(table, VDD)["overlap_ns"] == 0
+    table["v(p2)"] = np.array([0, 0, VDD, VDD, VDD, 0, VDD, 0, 0])
+    assert measure.nocstart(table, VDD)["overlap_ns"] == pytest.approx(1000.0)
+
+
+def test_nocstart_counts_nothing_before_run():
+    table = phases_table(300e-9)
+    early = table["time"] < RUN_AT
+    table["v(p1)"][early], table["v(p2)"][early] = VDD, VDD
+    assert measure.nocstart(table, VDD)["overlap_ns"] == pytest.approx(10 * 300, rel=0.01)
+
+
+def test_nocstart_without_run_or_phases_fails():
+    table = phases_table(300e-9)
+    table["v(run)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.nocstart(table, VDD)
+    table = phases_table(300e-9)
+    table["v(p2)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.nocstart(table, VDD)
+
+
+def test_nocstart_garbled_table_fails(tmp_path):
+    path = tmp_path / "nocstart.txt"
+    path.write_text("time v(run) v(p1) v(p2)\n0 0 0 0\n1e-6 1.8 nan 0\n")
+    with pytest.raises(waves.WaveError):
+        waves.read(path, ["v(run)", "v(p1)", "v(p2)"])
+    path.write_text("time v(run) v(p1)\n0 0 0\n1e-6 1.8 1.8\n2e-6 1.8 0\n")
+    with pytest.raises(waves.WaveError):
+        waves.read(path, ["v(run)", "v(p1)", "v(p2)"])
+
+
+# ------------------------------------------------------------------------------
 # Stop
 # ------------------------------------------------------------------------------
 
