@@ -14,7 +14,8 @@ Each block's shortest bench was run once at the corners below, which cross what 
 specification's ranges allow beyond the three signed-off corners. The slow corner is already
 slow and cold, so it is repeated here for reference. The runs come from ``make crossings``
 (``signoff run tools/crossings.toml``, 2026-12-24), with rref, scbank and ota extracted and the
-other blocks as schematics.
+other blocks as schematics. The noc rows come from nocbench alone at the four crossings after
+the noc took its charge-balanced sample timer (``signoff sim tools/crossings.toml nocbench``).
 
 ============= ======= ========= ======= ====== ======
 corner        process VDD (V)   T (C)   res    cap
@@ -36,26 +37,22 @@ row                                               limit        worst      where 
 reference start-up (bm_startup)                   <= 200 us    107.45 us  slow_cold      met
 power-on reset release level (por_release)        >= 0.9 V     1.179 V    ff_res_high    met
 power-on reset current (por_static)               <= 0.1 nA    0.009 nA   ff_res_high    met
-P1, P2 and PS peaks (noc rows)                    >= 90 %      100.34 %   ff_res_high    met
+P1, P2 and PS peaks (noc rows)                    >= 90 %      100.33 %   ff_res_high    met
 PS end to P1 opening (noc_ps_window)              0 to 80 ns   8.0 ns     ff_res_high    met
-PS width (noc_ps_width)                           300 to 500   295.7 ns   fast_hot_low   missed
-non-overlap, both sides (noc rows)                >= 200 ns    852.6 ns   fast_hot_low   met
+PS width (noc_ps_width)                           300 to 500   439.1 ns   ff_res_high    met
+non-overlap, both sides (noc rows)                >= 200 ns    773.3 ns   ff_res_high    met
 loop phase margin (loop_margin)                   >= 60 deg    51.7 deg   ff_res_high    missed
 resistor ratio (rref_ratio)                       4.47 to 5.14 4.728      slow_cold      met
 largest trim step (scbank_step)                   <= 0.7 %     0.687 %    ss_res_low     met
 ota offset (ota_offset)                           +-1 mV       -0.269 mV  ff_res_high    met
 ================================================= ============ ========== ============== ======
 
+The PS width lasts 385.8 ns at ss_res_low, 394.3 ns at slow_cold, 419.2 ns at fast_hot_low
+and 439.1 ns at ff_res_high. Before the charge-balanced timer it fell to 295.7 ns at
+fast_hot_low, where the old timer ended PS at VDD less a PMOS threshold.
+
 3. The missed rows
 ==================
-
-The PS width falls to 295.7 ns at ff, 1.62 V and 70 C, 1.4 % under its 300 ns floor, against
-303.6 ns at the fast corner, which differs from it only in its 1.98 V supply. The sample timer
-ends PS when D3 comes within a PMOS threshold of VDD, so a lower supply ends it sooner. It is
-486.8 ns at the slow corner, so the width spans nearly the whole of its allowed range, and a
-fixed stretch would push the slow corner over 500 ns.
-The width moves f only through the small offset of section 3 of the architecture, so the case
-is not mended and stands in signoff/pending (ps_width_spread).
 
 At ff with the resistors high and the capacitors low, the loop constant doubles against the
 fast corner (0.40 against 0.24): the ota's gm stays near 21 nS while C_out falls to 9.5 pF and
