@@ -65,8 +65,7 @@ w the delay of the sample timer, and CK being CKV:
 * PS rises when CK falls and lasts w, near 0.4 us (section 3.1). PS ends when the timer node
   D3 climbs back to the trip of XF.
 * P1 falls 9 to 12 ns after PS, through an L = 8 um inverter into a 3 x 3 um MIM.
-* P2 rises d after K1, which itself rises d after CK falls. P2 also waits for X1 low and for
-  P1 low, so it cannot overlap P1 while the bias starts and the delays are long.
+* P2 rises d after K1, which itself rises d after CK falls.
 
 So the held sample is VSC at the instant P1 opens, within the ramp of VSC over about 10 ns,
 and the charge removed each cycle is C_sw·VHOLD. Duty and non-overlap drop out of f. The PS
