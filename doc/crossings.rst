@@ -37,18 +37,18 @@ row                                               limit        worst      where 
 reference start-up (bm_startup)                   <= 200 us    107.45 us  slow_cold      met
 power-on reset release level (por_release)        >= 0.9 V     1.179 V    ff_res_high    met
 power-on reset current (por_static)               <= 0.1 nA    0.009 nA   ff_res_high    met
-P1, P2 and PS peaks (noc rows)                    >= 90 %      100.33 %   ff_res_high    met
+P1, P2 and PS peaks (noc rows)                    >= 90 %      100.35 %   ff_res_high    met
 PS end to P1 opening (noc_ps_window)              0 to 80 ns   8.0 ns     ff_res_high    met
-PS width (noc_ps_width)                           300 to 500   439.1 ns   ff_res_high    met
-non-overlap, both sides (noc rows)                >= 200 ns    773.3 ns   ff_res_high    met
+PS width (noc_ps_width)                           300 to 500   439.2 ns   ff_res_high    met
+non-overlap, both sides (noc rows)                >= 200 ns    732.9 ns   ff_res_high    met
 loop phase margin (loop_margin)                   >= 60 deg    51.7 deg   ff_res_high    missed
 resistor ratio (rref_ratio)                       4.47 to 5.14 4.728      slow_cold      met
 largest trim step (scbank_step)                   <= 0.7 %     0.687 %    ss_res_low     met
 ota offset (ota_offset)                           +-1 mV       -0.269 mV  ff_res_high    met
 ================================================= ============ ========== ============== ======
 
-The PS width lasts 385.8 ns at ss_res_low, 394.3 ns at slow_cold, 419.2 ns at fast_hot_low
-and 439.1 ns at ff_res_high. Before the charge-balanced timer it fell to 295.7 ns at
+The PS width lasts 385.9 ns at ss_res_low, 394.2 ns at slow_cold, 419.2 ns at fast_hot_low
+and 439.2 ns at ff_res_high. Before the charge-balanced timer it fell to 295.7 ns at
 fast_hot_low, where the old timer ended PS at VDD less a PMOS threshold.
 
 3. The missed rows
