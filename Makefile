@@ -93,10 +93,11 @@ signoff: netlists layout seq
 	done
 
 # Recorded runs, not part of CI: the loop with the P1 duty skewed by 7 points,
-# the block benches at the crossed corners (corner crossings), the supply dip
-# with READY high, the loop drift on the kit's own resistors, and the short
-# restart and the loop released from far above its lock, at each corner, and the
-# loop drift over fixed-seed mismatch samples at typical
+# the block benches and the loop at the crossed corners (corner crossings), the
+# supply dip with READY high, the loop drift on the kit's own resistors, the
+# short restart, the loop released from far above its lock and the noc's
+# start-up at each corner, and the loop drift over fixed-seed mismatch samples
+# at typical
 duty-skew:
 	tools/duty_skew.sh
 
@@ -119,7 +120,7 @@ drift-mismatch: netlists layout
 
 restart: netlists layout seq
 	@for corner in tt slow fast; do \
-	    for bench in restart falselock; do \
+	    for bench in restart falselock nocstart; do \
 	        signoff sim tools/restart.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done | tee build/restart.log

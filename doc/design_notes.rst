@@ -138,6 +138,24 @@ Figures are from schematic simulations of the block's own bench at the corner na
     run). With PS at 0.38 us and a patch that moves P1's duty alone, the loop moves by
     -0.0013 % for 6.8 points of duty (`make duty-skew`, tt, rref, scbank and ota
     extracted).
+22. Over five fixed-seed samples at tt PS lasted 278 to 568 ns, and IBNOC itself ran from 1.74
+    to 2.82 nA (nocbench), so any width set by the bias current inherits that spread. PS now
+    ends on a charge balance: a sink pulls D3 down while CK is high, pull-ups on VBP restore it
+    while PS is high, and D3 rests at the sensor's trip. The width is the ratio of the two
+    currents times CK's high time, and bias, trip level, D3's capacitance and gate delays drop
+    out of it.
+23. With 14 pull-ups, a sink of 2 x 5 units and composites of 4 x 4, PS held 652 to 679 ns
+    over tt, slow, fast and fast_hot_low but spread over 512 to 791 ns in the samples. With 24
+    pull-ups, a sink of 4 x 10 and composites of 5 x 5 it lasts 394 to 422 ns at the corners,
+    386 to 439 ns at the four crossings and 347 to 424 ns over the five samples (nocbench,
+    noc and bmref schematic, rref and scbank extracted; the samples on the first version of
+    this timer, which also gated P2). The noc draws 20.7 nA at tt, against 18.4 nA before.
+24. A separate bias of W = 2 um, L = 8 um devices stretched PS to 2.0 us at tt, since VBP3 rose
+    from 0.881 to 0.977 V once the pull-ups' switch closed.
+25. Holding P2 off by X1 and P1 removed the start-up overlap of P1 and P2 on its bench
+    (nocstart), but the loop then ran at 35.78 kHz at slow against 34.09 kHz and failed the
+    settled-window test at slow and fast (wake). The cause was not found, and the change was
+    taken out. The overlap stands in signoff/pending.
 
 4. Sequencer
 ============
