@@ -76,7 +76,8 @@ vt60  t60  0  {code > 60 ? vdd : 0}
 vt61  t61  0  {code > 61 ? vdd : 0}
 vt62  t62  0  {code > 62 ? vdd : 0}
 
-xcore  vdd 0 run pre ckv
+* LOCK is held low, so the buffer presets VCTRL for the whole of PRE
+xcore  vdd 0 run pre 0 ckv
 +      t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40 t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 +      illwake_core
 

@@ -18,7 +18,7 @@ vpre   pre   0  0
 * Code 28, as a static thermometer
 vhigh  high  0  {vdd}
 
-xcore  vdd 0 run pre ckv
+xcore  vdd 0 run pre 0 ckv
 +      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      high high high high high high high high high high high high high high
 +      high high high high high high high high high high high high high high

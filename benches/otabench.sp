@@ -26,7 +26,7 @@ ibvl   vddl   ibvl   4n
 rrunl  runl   vddl   10k
 vprel  prel0  0      pulse(0 {vdd} 800u 1u 1u 200u 2000u)
 rprel  prel0  prel   10k
-xloop  inpl innl outl ibl runl prel ibvl vddl 0 ota
+xloop  inpl innl outl ibl runl prel 0 ibvl vddl 0 ota
 eloop  fbl    innl   outl   ibvl   {-k_vco}
 rloop  fbl    fbfl   {r_sc}
 cloop  fbfl   0      {c2}
@@ -43,7 +43,7 @@ ibg    vddg   ibg    5n
 ibvg   vddg   ibvg   4n
 rrung  rung   vddg   10k
 rpreg  preg   0      10k
-xgm    inpg inng outg ibg rung preg ibvg vddg 0 ota
+xgm    inpg inng outg ibg rung preg 0 ibvg vddg 0 ota
 ehold  holdg  0      ibvg   0      1
 vout   outg   holdg  0
 
@@ -62,7 +62,7 @@ vrun   runs0  0      pulse(0 {vdd} 100u 1u 1u 1000u 2000u)
 rruns  runs0  runs   10k
 vpre   pres0  0      pulse(0 {vdd} 400u 1u 1u 300u 2000u)
 rpres  pres0  pres   10k
-xstep  inps inns outs ibs runs pres ibvs vdds 0 ota
+xstep  inps inns outs ibs runs pres 0 ibvs vdds 0 ota
 
 .control
 set num_threads=1

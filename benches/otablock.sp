@@ -21,7 +21,7 @@ cinn   inn    0      11p
 vinp   inps   0      dc {vref} ac 1
 rinp   inps   inp    10k
 chold  inp    0      2p
-xdut   inp inn out ib run pre ibvco vdd 0 ota
+xdut   inp inn out ib run pre 0 ibvco vdd 0 ota
 xvco   vdd    out    0     0     sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
 +      ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 cw_out out    0      30f

@@ -40,9 +40,10 @@ chold  vhold  0      2p
 * ------------------------------------------------------------------------------
 * OUT drives the vco and the core's 30 fF estimate on VCTRL, and the vco drives
 * the clock buffer. A 10 nA step into OUT at t_step, a quarter of the buffer's
-* tail, shows its small-signal ringing once the preset has settled.
+* tail, shows its small-signal ringing once the preset has settled. LOCK is
+* held low, so the buffer drives OUT for the whole run.
 
-xdut   vhold vref vctrl ibota run pre ibvco vdd 0 ota
+xdut   vhold vref vctrl ibota run pre 0 ibvco vdd 0 ota
 xvco   vctrl run ckv vdd 0 vco
 cw_vc  vctrl  0      30f
 xckb   ckv 0 0 vdd vdd ckb sky130_fd_sc_hd__clkbuf_1

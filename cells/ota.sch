@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {ota    loop amplifier with VCTRL preset} 0 -200 0 0 0.5 0.5 {}
+T {ota    loop amplifier with VCTRL preset and lock} 0 -200 0 0 0.5 0.5 {}
 C {ipin.sym} 0 -120 0 0 {name=p1 lab=INP}
 C {ipin.sym} 200 -120 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -120 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 600 -120 0 0 {name=p4 lab=IB}
 C {ipin.sym} 800 -120 0 0 {name=p5 lab=RUN}
 C {ipin.sym} 1000 -120 0 0 {name=p6 lab=PRE}
+C {ipin.sym} 1100 -120 0 0 {name=p10 lab=LOCK}
 C {ipin.sym} 1200 -120 0 0 {name=p7 lab=IBVCO}
 C {iopin.sym} 1400 -120 0 0 {name=p8 lab=VDD}
 C {iopin.sym} 1600 -120 0 0 {name=p9 lab=VSS}
@@ -253,7 +254,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1670 0 1 {name=l205 lab=bt}
-C {lab_pin.sym} 580 1700 0 0 {name=l206 lab=PRE}
+C {lab_pin.sym} 580 1700 0 0 {name=l206 lab=early}
 C {lab_pin.sym} 620 1730 0 1 {name=l207 lab=bsw}
 C {lab_pin.sym} 620 1700 0 1 {name=l208 lab=VSS}
 T {buffer enable} 540 1760 0 0 0.3 0.3 {}
@@ -270,10 +271,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1670 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 1580 1700 0 0 {name=l214 lab=PRE}
+C {lab_pin.sym} 1580 1700 0 0 {name=l214 lab=early}
 C {lab_pin.sym} 1620 1730 0 1 {name=l215 lab=bt}
 C {lab_pin.sym} 1620 1700 0 1 {name=l216 lab=VDD}
-T {PRE low: tail off} 1540 1760 0 0 0.3 0.3 {}
+T {buffer off: tail off} 1540 1760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1400 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,19 +323,212 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3620 1370 0 1 {name=l129 lab=buf_tail}
-C {lab_pin.sym} 3580 1400 0 0 {name=l130 lab=pre_b}
+C {lab_pin.sym} 3580 1400 0 0 {name=l130 lab=early_b}
 C {lab_pin.sym} 3620 1430 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 3620 1400 0 1 {name=l132 lab=VSS}
-T {PRE low: switch leakage to VSS} 3540 1460 0 0 0.3 0.3 {}
+T {buffer off: switch leakage to VSS} 3540 1460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 1400 0 0 {name=MP8 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 4120 1370 0 1 {name=l133 lab=buf_left}
-C {lab_pin.sym} 4080 1400 0 0 {name=l134 lab=pre_b}
+C {lab_pin.sym} 4080 1400 0 0 {name=l134 lab=early_b}
 C {lab_pin.sym} 4120 1430 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 4120 1400 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2000 0 0 {name=XCO[2:0] model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1970 0 1 {name=l137 lab=OUT}
 C {lab_pin.sym} 100 2030 0 1 {name=l138 lab=VSS}
 T {C_out 3 x 3.5 pF: gm/C near 770 1/s, more C slows the preset} 40 2060 0 0 0.3 0.3 {}
+T {buffer enable: PRE and not LOCK} 40 2280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2400 0 0 {name=MEP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 2370 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 80 2400 0 0 {name=l301 lab=pre_b}
+C {lab_pin.sym} 120 2430 0 1 {name=l302 lab=early_x}
+C {lab_pin.sym} 120 2400 0 1 {name=l303 lab=VDD}
+T {nor, minimum devices} 40 2460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=MEP2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 2370 0 1 {name=l304 lab=early_x}
+C {lab_pin.sym} 580 2400 0 0 {name=l305 lab=LOCK}
+C {lab_pin.sym} 620 2430 0 1 {name=l306 lab=early}
+C {lab_pin.sym} 620 2400 0 1 {name=l307 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2400 0 0 {name=MEN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 2370 0 1 {name=l308 lab=early}
+C {lab_pin.sym} 1080 2400 0 0 {name=l309 lab=pre_b}
+C {lab_pin.sym} 1120 2430 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 1120 2400 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MEN2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 2370 0 1 {name=l312 lab=early}
+C {lab_pin.sym} 1580 2400 0 0 {name=l313 lab=LOCK}
+C {lab_pin.sym} 1620 2430 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 1620 2400 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=MFP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2370 0 1 {name=l316 lab=VDD}
+C {lab_pin.sym} 2080 2400 0 0 {name=l317 lab=early}
+C {lab_pin.sym} 2120 2430 0 1 {name=l318 lab=early_b}
+C {lab_pin.sym} 2120 2400 0 1 {name=l319 lab=VDD}
+T {inverter} 2040 2460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2400 0 0 {name=MFN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 2370 0 1 {name=l320 lab=early_b}
+C {lab_pin.sym} 2580 2400 0 0 {name=l321 lab=early}
+C {lab_pin.sym} 2620 2430 0 1 {name=l322 lab=VSS}
+C {lab_pin.sym} 2620 2400 0 1 {name=l323 lab=VSS}
+T {hold precharge: follower from INN to INP while the buffer runs} 40 2680 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2800 0 0 {name=MHT L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 2770 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 80 2800 0 0 {name=l325 lab=bt}
+C {lab_pin.sym} 120 2830 0 1 {name=l326 lab=hold_tail}
+C {lab_pin.sym} 120 2800 0 1 {name=l327 lab=VDD}
+T {quarter of the buffer bias, near 10 nA} 40 2860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2800 0 0 {name=MHA L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 2770 0 1 {name=l328 lab=hold_tail}
+C {lab_pin.sym} 580 2800 0 0 {name=l329 lab=INN}
+C {lab_pin.sym} 620 2830 0 1 {name=l330 lab=hold_left}
+C {lab_pin.sym} 620 2800 0 1 {name=l331 lab=VDD}
+T {small pair: light load on the hold node} 540 2860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2800 0 0 {name=MHB L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 2770 0 1 {name=l332 lab=hold_tail}
+C {lab_pin.sym} 1080 2800 0 0 {name=l333 lab=INP}
+C {lab_pin.sym} 1120 2830 0 1 {name=l334 lab=INP}
+C {lab_pin.sym} 1120 2800 0 1 {name=l335 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2800 0 0 {name=MHM1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 2770 0 1 {name=l336 lab=hold_left}
+C {lab_pin.sym} 1580 2800 0 0 {name=l337 lab=hold_left}
+C {lab_pin.sym} 1620 2830 0 1 {name=l338 lab=VSS}
+C {lab_pin.sym} 1620 2800 0 1 {name=l339 lab=VSS}
+T {mirror, off with the tail} 1540 2860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2800 0 0 {name=MHM2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 2770 0 1 {name=l340 lab=INP}
+C {lab_pin.sym} 2080 2800 0 0 {name=l341 lab=hold_left}
+C {lab_pin.sym} 2120 2830 0 1 {name=l342 lab=VSS}
+C {lab_pin.sym} 2120 2800 0 1 {name=l343 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2800 0 0 {name=MHC L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 2770 0 1 {name=l344 lab=hold_left}
+C {lab_pin.sym} 2580 2800 0 0 {name=l345 lab=early_b}
+C {lab_pin.sym} 2620 2830 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 2620 2800 0 1 {name=l347 lab=VSS}
+T {clamp: a slow mirror gate would pull INP down} 2540 2860 0 0 0.3 0.3 {}
+T {lock amplifier: about the loop gm again while LOCK is high} 40 3080 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3200 0 0 {name=MLKN L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 3170 0 1 {name=l348 lab=lock_sink}
+C {lab_pin.sym} 80 3200 0 0 {name=l349 lab=IBVCO}
+C {lab_pin.sym} 120 3230 0 1 {name=l350 lab=VSS}
+C {lab_pin.sym} 120 3200 0 1 {name=l351 lab=VSS}
+T {replica copy, IBVCO} 40 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3200 0 0 {name=MLKE L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 3170 0 1 {name=l352 lab=lock_bias}
+C {lab_pin.sym} 580 3200 0 0 {name=l353 lab=LOCK}
+C {lab_pin.sym} 620 3230 0 1 {name=l354 lab=lock_sink}
+C {lab_pin.sym} 620 3200 0 1 {name=l355 lab=VSS}
+T {enable} 540 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 3200 0 0 {name=MLKD L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 3170 0 1 {name=l356 lab=VDD}
+C {lab_pin.sym} 1080 3200 0 0 {name=l357 lab=lock_bias}
+C {lab_pin.sym} 1120 3230 0 1 {name=l358 lab=lock_bias}
+C {lab_pin.sym} 1120 3200 0 1 {name=l359 lab=VDD}
+T {small diode: bias up in us} 1040 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3200 0 0 {name=MLKO L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 3170 0 1 {name=l360 lab=VDD}
+C {lab_pin.sym} 1580 3200 0 0 {name=l361 lab=LOCK}
+C {lab_pin.sym} 1620 3230 0 1 {name=l362 lab=lock_bias}
+C {lab_pin.sym} 1620 3200 0 1 {name=l363 lab=VDD}
+T {LOCK low: tail off} 1540 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3200 0 0 {name=MLKT L=2 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 3170 0 1 {name=l364 lab=VDD}
+C {lab_pin.sym} 2080 3200 0 0 {name=l365 lab=lock_bias}
+C {lab_pin.sym} 2120 3230 0 1 {name=l366 lab=lock_tail}
+C {lab_pin.sym} 2120 3200 0 1 {name=l367 lab=VDD}
+T {3/8 of IBVCO, near the loop tail} 2040 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 3200 0 0 {name=MLKA L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 3170 0 1 {name=l368 lab=lock_tail}
+C {lab_pin.sym} 2580 3200 0 0 {name=l369 lab=INP}
+C {lab_pin.sym} 2620 3230 0 1 {name=l370 lab=lock_left}
+C {lab_pin.sym} 2620 3200 0 1 {name=l371 lab=VDD}
+T {16 um2: offset sigma near 2 mV} 2540 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 3200 0 0 {name=MLKB L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3120 3170 0 1 {name=l372 lab=lock_tail}
+C {lab_pin.sym} 3080 3200 0 0 {name=l373 lab=INN}
+C {lab_pin.sym} 3120 3230 0 1 {name=l374 lab=OUT}
+C {lab_pin.sym} 3120 3200 0 1 {name=l375 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3200 0 0 {name=MLKM1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3620 3170 0 1 {name=l376 lab=lock_left}
+C {lab_pin.sym} 3580 3200 0 0 {name=l377 lab=lock_left}
+C {lab_pin.sym} 3620 3230 0 1 {name=l378 lab=VSS}
+C {lab_pin.sym} 3620 3200 0 1 {name=l379 lab=VSS}
+T {mirror} 3540 3260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 3200 0 0 {name=MLKM2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4120 3170 0 1 {name=l380 lab=OUT}
+C {lab_pin.sym} 4080 3200 0 0 {name=l381 lab=lock_left}
+C {lab_pin.sym} 4120 3230 0 1 {name=l382 lab=VSS}
+C {lab_pin.sym} 4120 3200 0 1 {name=l383 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 3200 0 0 {name=MLKC L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4620 3170 0 1 {name=l384 lab=lock_left}
+C {lab_pin.sym} 4580 3200 0 0 {name=l385 lab=pre_b}
+C {lab_pin.sym} 4620 3230 0 1 {name=l386 lab=VSS}
+C {lab_pin.sym} 4620 3200 0 1 {name=l387 lab=VSS}
+T {clamp: a slow mirror gate would pull OUT down} 4540 3260 0 0 0.3 0.3 {}

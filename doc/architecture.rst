@@ -38,10 +38,12 @@ rref        VREF VSS                                       61 high_po and 2 xhig
                                                            series, about 5.1 MOhm, and C1 of 10 pF
 scbank      VSC VHOLD P1 P1B P2 P2B PS PSB T[62:0] VDD VSS  121 plates of C_fix, 63 top-switched geometric units,
                                                            C2 of 2.5 pF on VSC, a 2 pF hold capacitor
-ota         INP INN OUT IB RUN PRE IBVCO VDD VSS           PMOS-input folded cascode, gm near 16 nS at tt, C_out
-                                                           near 10.6 pF; while PRE is high a buffer of some
-                                                           40 nA drives OUT to a replica of the vco's control
-                                                           device biased at IBVCO
+ota         INP INN OUT IB RUN PRE LOCK IBVCO VDD VSS      PMOS-input folded cascode, gm near 16 nS at tt, C_out
+                                                           near 10.6 pF; while PRE is high and LOCK low a buffer
+                                                           of some 40 nA drives OUT to a replica of the vco's
+                                                           control device and a follower holds INP at INN;
+                                                           while LOCK is high a lock amplifier of about the
+                                                           loop's own gm drives OUT from INP and INN
 vco         VCTRL RUN CKV VDD VSS                          three-stage current-starved ring with a restoring stage
 noc         CK RUN IB P1 P1B P2 P2B PS PSB VDD VSS         two starved delay nodes, each followed by a restoring
                                                            stage, a sample timer of plain gates, and plain line
@@ -52,7 +54,7 @@ por         VDD VSS POR                                    power-on reset withou
 The macro illwake_analog adds the por, a kit clock buffer on CKV, a kit AND that gates the
 buffered clock with GATE, and kit buffers on CLK and READY, all at transistor level. In every
 whole-macro bench the sequencer runs through d_cosim with Icarus on one input vector
-{por, en, ckb, trim[5:0]} and one output vector {t[62:0], run, pre, gate, ready}; its input
+{por, en, ckb, trim[5:0]} and one output vector {t[62:0], run, pre, lock, gate, ready}; its input
 bridge switches at VDD/2 with no unknown band.
 
 3. Phases
@@ -106,7 +108,8 @@ taken from en && settled on each falling edge of CKV. Its outputs are below.
 output   equation                                    purpose
 ======== =========================================== ===================================================
 RUN      (EN or open) and not POR                    every bias branch on
-PRE      EN and not POR and count < 24              the ota's buffer presets VCTRL
+PRE      EN and not POR and count < 24              the ota presets VCTRL
+LOCK     PRE and count >= 8                          the ota's lock amplifier replaces its buffer
 GATE     open                                        the AND passes CKV to CLK
 READY    EN and open                                 READY pin
 T[62:0]  thermometer of TRIM                         trim units
@@ -116,15 +119,19 @@ A clear of the count and of the reset synchroniser acts while POR is high, or wh
 and open is low, so a stop completes before the count restarts. The sequence is:
 
 1. EN rises, RUN rises, and bmref starts from its kick.
-2. Two CKV edges release the synchroniser. For 24 counted cycles PRE holds VCTRL at the replica.
-   VSC and VHOLD follow the preset frequency within a few cycles, since C2 is small. While RUN
-   is low the ota parks VCTRL at VSS, the vco's slow side.
-3. PRE falls and the loop settles to 0.05 % within 0.9 ms.
-4. After 68 counted cycles settled rises, and on the next falling edge of CKV open, GATE and
+2. Two CKV edges release the synchroniser. For the first 8 counted cycles PRE holds VCTRL at the
+   replica and the ota's follower holds VHOLD at VREF, which VSC meets through the hold
+   capacitor each time PS closes. While RUN is low the ota parks VCTRL at VSS, the vco's slow
+   side.
+3. For the last 16 cycles of PRE, LOCK turns the buffer and the follower off and the lock
+   amplifier on, and the loop locks at about twice its normal gain. The preset thus ends on the
+   loop's own frequency, whatever the vco's frequency at IBVCO.
+4. PRE and LOCK fall together, and the loop settles to 0.05 % at its normal gain.
+5. After 68 counted cycles settled rises, and on the next falling edge of CKV open, GATE and
    READY rise, in a low phase of CKV.
-5. EN falls: READY falls at once. On the next falling edge of CKV open falls, closing the gate
+6. EN falls: READY falls at once. On the next falling edge of CKV open falls, closing the gate
    in a low phase, so the last CLK pulse is whole.
-6. RUN then falls, or falls at once if the gate never opened.
+7. RUN then falls, or falls at once if the gate never opened.
 
 POR holds RUN low while VDD ramps, which charges the reference's kick, clears the sequencer
 and clears open, so GATE and READY fall with it. TRIM must be static while EN is high.
@@ -139,12 +146,12 @@ with the run that led to it in the design notes.
   flipped inside single 100 ns simulator steps (noc notes 11 and 12).
 * The clock gate is an AND, not the kit's latching gate, since GATE changes only in a low
   phase of CKV (loop note 8).
-* VSC and VHOLD are not precharged to VREF while PRE is high. The branch keeps the share b
-  of its error each cycle, near 0.43 (section 4), so both follow the preset frequency within a
-  few cycles, and the loop starts from a correct error.
-* The preset still sets a current: the replica of the control device biased at IBVCO. The
-  preset error is −8 to +19 % over five mismatch samples at tt and +10 % at tt (wake bench),
-  inside the ±30 % budget, and the loop settles from it within 0.9 ms.
+* VHOLD is precharged to VREF by a follower in the ota during the first 8 cycles of PRE, and
+  VSC only through the hold capacitor while PS is high. VSC has no port on the ota.
+* The preset tracks the frequency by locking the loop itself at about twice its gain for the
+  last 16 cycles of PRE. The sequencer splits PRE with LOCK, counted in CKV cycles, so the
+  buffer phase does not depend on a timer's corner and the buffer's own bench keeps LOCK low.
+  Frequency-only core runs also keep LOCK low and preset from the buffer alone.
 * The trim units are sized on C_fix plus the 0.384 pF that the drawn array puts on the
   switched node (loop note 9).
 * Frequency-only benches run the analog core alone, with RUN, PRE and the code driven by the

@@ -219,7 +219,7 @@ def offset_deck(vdd, level=0.18, step=0.02e-3):
     """The ota with its output on a VCO control device, INP swept around INN."""
     return "\n".join([f"vdd vdd 0 {vdd}", f"vrun run 0 {vdd}", "vpre pre 0 0", f"vinn inn 0 {level}",
                        f"vinp inp 0 {level}", "iib vdd ib 5n", "iibv vdd ibvco 4n",
-                       "xota inp inn out ib run pre ibvco vdd 0 ota", f"xctl dctl out 0 0 {VCO_CONTROL}",
+                       "xota inp inn out ib run pre 0 ibvco vdd 0 ota", f"xctl dctl out 0 0 {VCO_CONTROL}",
                        "vctl vdd dctl 0", "xrep rep rep 0 0 " + VCO_CONTROL, "irep vdd rep 4n",
                        ".control", "set numdgt=12",
                        f"dc vinp {level - 0.01} {level + 0.01} {step:g}",
@@ -311,7 +311,7 @@ def ota_ac_deck(vdd, vref, ibota, ibvco):
     return "\n".join([
         ".param drive_in=1 drive_out=0", f"vdd vdd 0 {vdd}", f"vrun run 0 {vdd}", "vpre pre 0 0",
         f"iib vdd ib {ibota:.6g}", f"iibv vdd ibvco {ibvco:.6g}", f"vinn inn 0 {vref:.6g}",
-        f"vinp inp 0 dc {vref:.6g} ac {{drive_in}}", "xota inp inn out ib run pre ibvco vdd 0 ota",
+        f"vinp inp 0 dc {vref:.6g} ac {{drive_in}}", "xota inp inn out ib run pre 0 ibvco vdd 0 ota",
         "vout out hold dc 0 ac {drive_out}", "ehold hold 0 ibvco 0 1",
         # the VCO's six control gates hang on OUT
         *(f"xgate{index} gd{index} out 0 0 {VCO_CONTROL}" for index in range(6)),

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# ota.tcl    folded-cascode loop amplifier with preset buffer and C_out
+# ota.tcl    folded-cascode loop amplifier with preset, lock amplifier and C_out
 # ------------------------------------------------------------------------------
 
 source layout/lib.tcl
@@ -39,6 +39,18 @@ array set size {
     MP56  {2     4    1}
     MP78  {0.42  1    1}
     INV   {0.42  1    1}
+    MEN   {0.42  1    1}
+    MEP   {0.42  1    1}
+    MHT   {2     1    1}
+    MHAB  {2     2    1}
+    MHM   {2     4    1}
+    MLKN  {2     8    1}
+    MLKE  {0.42  1    1}
+    MLKD  {4     2    1}
+    MLKO  {0.42  1    1}
+    MLKT  {1.5   2    1}
+    MLKAB {4     4    1}
+    MLKM  {2     4    1}
 }
 set bias_units    7
 set cascode_units 2
@@ -88,14 +100,21 @@ lappend rows n2 n up {} [list \
     [chain MP56 n {OUT VSS} {buf_left}] \
     [chain MB5 n {cn VSS} {cn}] \
     [chain MS  n {OUT VSS} {run_b}] \
-    [chain MP78 n {buf_tail VSS} {pre_b}] \
-    [chain MP78 n {buf_left VSS} {pre_b}] \
+    [chain MP78 n {buf_tail VSS} {early_b}] \
+    [chain MP78 n {buf_left VSS} {early_b}] \
     [chain INV n {run_b VSS} {RUN}] \
     [chain INV n {pre_b VSS} {PRE}] \
     [spacer 1.0] \
     [chain MNB n {bsw VSS bsw VSS bsw} {IBVCO IBVCO IBVCO IBVCO}] \
     [spacer 1.0] \
-    [chain MNBS n {bsw bt} {PRE}]]
+    [chain MNBS n {bsw bt} {early}] \
+    [chain MEN n {VSS early VSS} {pre_b LOCK}] \
+    [chain INV n {early_b VSS} {early}] \
+    [chain MHM n {hold_left VSS INP} {hold_left hold_left}] \
+    [chain MLKM n {lock_left VSS OUT} {lock_left lock_left}] \
+    [chain MLKN n {lock_sink VSS} {IBVCO}] \
+    [chain MLKE n {lock_bias lock_sink} {LOCK}] \
+    [chain INV n {hold_left VSS lock_left} {early_b pre_b}]]
 lappend rows n1 n up {} [list \
     [dummy n [expr {[lindex $size(MF) 0] / 2}]] \
     [chain MF n {fold1 VSS fold2 VSS fold1} {IB IB IB IB}] \
@@ -128,13 +147,21 @@ lappend rows p3 p up {} [list \
     [chain INV p {run_b VDD} {RUN}] \
     [chain INV p {pre_b VDD} {PRE}] \
     [spacer 1.0] \
-    [chain MPBO p {bt VDD} {PRE}]]
+    [chain MPBO p {bt VDD} {early}] \
+    [chain MEP p {VDD early_x early} {pre_b LOCK}] \
+    [chain INV p {early_b VDD} {early}] \
+    [chain MHT p {hold_tail VDD} {bt}] \
+    [chain MHAB p {hold_left hold_tail INP} {INN INP}] \
+    [chain MLKD p {lock_bias VDD} {lock_bias}] \
+    [chain MLKO p {lock_bias VDD} {LOCK}] \
+    [chain MLKT p {lock_tail VDD} {lock_bias}] \
+    [chain MLKAB p {lock_left lock_tail OUT} {INP INN}]]
 
 # Channels between rows, from the bottom: a channel takes the nets of the row
 # below that go up and of the row above that go down.
 set channel_below {n2 - n1 b p1 c1 p2 c2 p3 -}
 set channel_above {n2 b n1 c1 p1 c2 p2 - p3 c3}
-set ports {INP INN OUT IB RUN PRE IBVCO VDD VSS}
+set ports {INP INN OUT IB RUN PRE LOCK IBVCO VDD VSS}
 
 proc finger_size {device} {
     global size
@@ -380,6 +407,9 @@ set c_out_y0 [expr {$c_out_y1 - $c_out_height}]
 lassign [plates 0.0 $c_out_y0 $c_out_count $c_out_side $c_out_count] c_out_x1 - strap
 set vss_x [dict get $riser_x VSS]
 rect metal3 [expr {$vss_x - 0.15}] [expr {$c_out_y1}] [expr {$vss_x + 0.15}] 0.0
+if {$vss_x > $c_out_x1} {
+    rect metal3 $c_out_x1 [expr {$c_out_y1 - 0.5}] [expr {$vss_x + 0.15}] $c_out_y1
+}
 dict lappend riser_span VSS $c_out_y1
 set out_x [dict get $riser_x OUT]
 set out_y [expr {$c_out_y1 + 2.0}]

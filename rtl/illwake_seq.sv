@@ -8,6 +8,7 @@
 
 module illwake_seq #(
     parameter int PRESET_CYCLES = 24,
+    parameter int LOCK_CYCLES   = 16,
     parameter int READY_CYCLES  = 68
 ) (
     input  logic        por,
@@ -17,6 +18,7 @@ module illwake_seq #(
     output logic [62:0] t,
     output logic        run,
     output logic        pre,
+    output logic        lock,
     output logic        gate,
     output logic        ready
 );
@@ -78,6 +80,9 @@ module illwake_seq #(
     // Bias stays on after EN falls until the gate has closed in a low phase
     assign run   = (en || open) && !reset;
     assign pre   = en && !reset && count < COUNT_BITS'(PRESET_CYCLES);
+    // LOCK turns the preset buffer off and the ota's lock amplifier on for
+    // the last cycles of PRE, so the preset ends on the loop's own frequency.
+    assign lock  = pre && count >= COUNT_BITS'(PRESET_CYCLES - LOCK_CYCLES);
     assign gate  = open;
     assign ready = en && open;
 

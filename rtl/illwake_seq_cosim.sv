@@ -15,6 +15,7 @@ module illwake_seq_cosim (
     output logic [31:0] t_low,
     output logic        run,
     output logic        pre,
+    output logic        lock,
     output logic        gate,
     output logic        ready
 );
@@ -34,6 +35,7 @@ module illwake_seq_cosim (
         .t     (t),
         .run   (run),
         .pre   (pre),
+        .lock  (lock),
         .gate  (gate),
         .ready (ready)
     );

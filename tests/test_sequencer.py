@@ -45,8 +45,8 @@ ven en 0 pwl(0 0 {en_at} 0 {en_at + 100e-9} {VDD})
 vckv ckv 0 pulse(0 {VDD} 3u {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
 {chr(10).join(f"vt{bit} trim{bit} 0 {VDD if (28 >> bit) & 1 else 0}" for bit in range(6))}
 ain [por en ckv trim5 trim4 trim3 trim2 trim1 trim0] [dpor den dckv dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] illwake_in
-aseq [dpor den dckv dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] [{units} drun dpre dgate dready] illwake_seq_model
-aout [{units} drun dpre dgate dready] [{wires} run pre gate ready] illwake_out
+aseq [dpor den dckv dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] [{units} drun dpre dlock dgate dready] illwake_seq_model
+aout [{units} drun dpre dlock dgate dready] [{wires} run pre lock gate ready] illwake_out
 .model illwake_seq_model d_cosim simulation="ivlng" sim_args=["./illwake_seq.vvp"]
 {bridge_models()}
 .tran 100n 3.5m 0 1u
@@ -56,14 +56,14 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata count.txt v(ckv) v(run) v(pre) v(ready) v(t27) v(t28)
+wrdata count.txt v(ckv) v(run) v(pre) v(lock) v(ready) v(t27) v(t28)
 .endc
 .end
 """
     (folder / "count.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "count.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return waves.read(folder / "count.txt", ["v(ckv)", "v(run)", "v(pre)", "v(ready)"])
+    return waves.read(folder / "count.txt", ["v(ckv)", "v(run)", "v(pre)", "v(lock)", "v(ready)"])
 
 
 @pytest.mark.parametrize("edge", [1e-9, 300e-9])
@@ -73,11 +73,17 @@ def test_counts_every_ckv_edge_once(tmp_path, edge):
     clock = measure.crossings(time, table["v(ckv)"], half, True)
     enable = EN_AT + 50e-9
     pre_off = measure.first(measure.crossings(time, table["v(pre)"], half, False), enable, "falling PRE")
+    lock_on = measure.first(measure.crossings(time, table["v(lock)"], half, True), enable, "rising LOCK")
+    lock_off = measure.first(measure.crossings(time, table["v(lock)"], half, False), enable, "falling LOCK")
     ready = measure.first(measure.crossings(time, table["v(ready)"], half, True), enable, "rising READY")
 
     # Two edges release the synchroniser, then each edge counts once
     assert np.sum((clock > enable) & (clock < pre_off)) == parameter("PRESET_CYCLES") + 2
     assert np.sum((clock > enable) & (clock < ready)) == parameter("READY_CYCLES") + 2
+
+    # LOCK holds the last cycles of PRE and falls with it
+    assert np.sum((clock > lock_on) & (clock < pre_off)) == parameter("LOCK_CYCLES")
+    assert abs(lock_off - pre_off) < 1e-6
 
     # READY comes in a CKV low phase, which opens the clock gate without a cut pulse
     assert np.interp(ready, time, table["v(ckv)"]) < half
