@@ -63,7 +63,7 @@ loop that met 60 degrees at ff_res_high would settle too slowly at ss_res_low fo
 settling row, so the case is not mended and stands in signoff/pending (crossing_margin).
 
 The whole macro was run at ff_res_high once (``signoff sim tools/crossings.toml wake --corner
-ff_res_high``, before the noc's new sample timer). It locked at 32.603 kHz, READY rose 2.03 ms
+ff_res_high``, before the noc's new sample timer and the two-part preset). It locked at 32.603 kHz, READY rose 2.03 ms
 after EN with 0.35 % error and no early edge, and from 1.75 ms into the run every 0.5 ms window sat
 within 0.02 % of the settled frequency. The preset error was +29.9 %, against the 30 % of
 preset_error. The bench's settling figure read 5.0 ms, because one eight-cycle average at

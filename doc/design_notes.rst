@@ -34,6 +34,20 @@ Figures are from schematic simulations of the block's own bench at the corner na
 8. With the tail doubled for twice the gm, folds of W = 18 um and L = 20 um left the IB node
    settling for about a millisecond, and the loop crept up by 0.8 % between 1 and 2 ms after
    RUN (core run, extracted, tt). The folds are now W = 9 um, L = 10 um, with the same ratio.
+9. The second two-part preset first ended its buffer phase on a gate-capacitor timer inside
+   the ota, fed from IBVCO, which ran out 0.30, 0.40 and 0.53 ms after RUN at fast, tt and
+   slow and gave a preset error of +0.18 % at tt and -2.6 % at slow (core runs, PRE fixed at
+   0.75 ms, schematic). The buffer bench holds PRE for 0.9 ms, and no timer with that corner
+   spread could keep the buffer on through it. The sequencer now gives a LOCK output for the
+   last 16 of the 24 preset cycles, counted in CKV cycles.
+10. When PRE fell, the lock amplifier's mirror gate discharged only through its own diode, so
+    its output device kept pulling charge out of OUT and the frequency dipped 2.2 % below its
+    settled value for about 0.3 ms (core run, tt, schematic). The mirror gates of the lock
+    amplifier and the follower are now clamped to VSS when their amplifier turns off, and the
+    same run gave +0.05 % with no dip.
+11. A lock amplifier tail of 3/4 of IBVCO undershot the settled frequency by 3 % on a 5.6 %
+    step (core run, tt, schematic). The tail is now 3/8 of IBVCO, near the main amplifier's
+    gm.
 
 2. vco
 ======
@@ -351,6 +365,19 @@ Figures are from schematic simulations of the block's own bench at the corner na
     temperature, with drift_standin at 42.5 ppm/C. The clean-clone ``.ci/run`` of d642c51
     then took 5662 s, with every row that has a bench met.
 
+21. The preset error of the replica buffer, +2.2 to +19.3 % over the corners, came from the
+    vco's frequency at IBVCO, which moves with the corners. The preset now has two parts. For
+    the first 8 of the 24 preset cycles the buffer sets VCTRL from the replica and a follower
+    holds VHOLD at VREF. For the last 16, while the sequencer's LOCK is high, a lock amplifier
+    with its own bias diode drives VCTRL and the loop runs at about twice its gain, so the
+    preset ends on the loop's own frequency. The preset error is now +0.12 % at tt, +1.75 % at
+    slow and -0.41 % at fast, and -1.56 to +0.93 % over five fixed-seed samples at tt, with
+    READY 2.21 to 2.32 ms after EN (wake, extracted rref, scbank and ota, noc with its
+    charge-balanced timer). The lock amplifier's bias settled within about 10 us of LOCK at tt
+    and 50 us at slow (core runs, schematic ota). The loop step's overshoot (loop_stability)
+    rose from 9.4 to 15.6 % at tt and was 15.0 % at fast, against 20 % (loopstep, extracted
+    ota, before the noc's new timer). The cause of that rise was not run down.
+
 8. Benches
 ==========
 
@@ -397,15 +424,15 @@ unit's switch sits in the wiring band above its plate. The ota has its input pai
 mirror in ABBA rows with dummies of L = 1 um, and C_out in a row of plates below. Each cell is
 signed off by ``signoff run signoff/CELL.toml`` on its extracted netlist.
 
-The cells measure as below (``signoff run``, figure CELL.area_um2, and the block rows from ``signoff sim signoff/CELL.toml``, 2026-12-23).
+The cells measure as below (``signoff run``, figure CELL.area_um2, and the block rows from ``signoff sim signoff/CELL.toml``, 2026-12-23, and for the ota with the two-part preset 2026-12-25).
 
 ====== ========== ========= ====== =======================================================
 cell   area (um2) DRC       LVS    row (extracted, tt / slow / fast)
 ====== ========== ========= ====== =======================================================
 rref   50 253     clean     match  R_high/R_xhigh at 27 C: 4.813 / 4.728 / 4.865
 scbank 27 494     clean     match  largest step: 0.683 / 0.681 / 0.687 %
-ota    17 092     clean     match  offset: -0.264 / -0.171 / -0.269 mV
-core   94 839
+ota    21 717     clean     match  offset: -0.400 / -0.278 / -0.360 mV
+core   99 464
 ====== ========== ========= ====== =======================================================
 
 1. The rref schematic's 20 high_po segments of 914.8 um could not interleave with the two
@@ -452,3 +479,6 @@ core   94 839
 10. The three cells first came to 100 683 um2. Merging two of the ota's NMOS rows, moving the
     preset buffer into a PMOS row and narrowing scbank's trim channels brought them to
     98 878 um2.
+11. With the follower and the lock amplifier the ota's device rows grew, the VSS riser moved
+    to the right of C_out's metal3 sheet, and LVS found a C_out bottom plate off VSS. A metal3
+    strap now joins them (``signoff run signoff/ota.toml``, SIGNOFF PASS).

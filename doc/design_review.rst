@@ -285,8 +285,9 @@ limits; their figures are in the README's results.
      - low
      - None needed. Released from 626 kHz at tt, 1.05 MHz at slow and 418 kHz at fast, VCTRL
        fell from the release on, and the loop settled within 0.5 % of its lock 2.02, 2.26 and
-       1.96 ms later (falselock, extracted rref, scbank and ota). No event in the plan brings
-       CKV near that range.
+       1.96 ms later (falselock, extracted rref, scbank and ota, made before the noc's
+       charge-balanced timer and the two-part preset). No event in the plan brings CKV near
+       that range.
      - ``make restart`` (falselock, VCTRL forced from a replica of the vco's control device at
        sixteen times the preset's current, then released), run at tt, slow and fast
    * - 38
@@ -388,7 +389,8 @@ limits; their figures are in the README's results.
      - None needed. After each drop the reference started again: RUN was low for 9.5 to
        31 us, CKV came back 75 to 255 us and READY 2.17 to 2.21 ms after EN rose, and the
        frequency after the late drop was within 0.01 % of the one before (restart at tt, slow
-       and fast, extracted rref, scbank and ota).
+       and fast, extracted rref, scbank and ota, made before the noc's charge-balanced timer
+       and the two-part preset).
      - ``make restart`` (restart, EN low for 31 us in the preset and with READY high), run at
        tt, slow and fast
    * - 52

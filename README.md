@@ -9,7 +9,7 @@ is used.
 
 ```
  EN ──► illwake_seq ── RUN ──► every bias branch        TRIM[5:0] ──► illwake_seq ── T[62:0] ──► scbank
- POR ─►  (Verilog)  ── PRE ──► VCTRL preset             CKB ────────► illwake_seq ── GATE ──► AND ──► CLK
+ POR ─►  (Verilog)  ── PRE, LOCK ──► VCTRL preset       CKB ────────► illwake_seq ── GATE ──► AND ──► CLK
                     ── READY ─────────────────────────────────────────────────────────────► buffer ──► READY
 
  bmref ── IR ──► rref (xhigh_po + high_po, C1) = VREF ─────────► ota (−)
@@ -166,7 +166,8 @@ the kit's own resistors), `make drift-mismatch` (the loop drift over three fixed
 samples at tt) and `make restart` (EN dropped for one CKV cycle, and the loop released from 0.4
 to 1.1 MHz). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
 -0.0013 %, for P1's duty moved from 47.7 % to 40.9 % (wake at tt, rref, scbank and ota
-extracted).
+extracted). That run was made before the noc's charge-balanced sample timer and the two-part
+preset, and was not repeated since.
 
 The project needs the machine's SKY130 kit under `$PDK_ROOT`, ngspice with the XSPICE d_cosim
 model and Icarus Verilog's libvvp, xschem, Magic, Icarus Verilog and the sign-off command
