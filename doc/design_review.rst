@@ -19,7 +19,9 @@ after the noc's sample timer changed its section 3, also with no simulation. The
 38 to 45) read a plan in which drift was predicted from block benches, to save CI time. That
 plan was not kept, because its first finding showed that the specification asks for drift on
 transistors with the core extracted. The sixth (rows 46 to 57) read the plan as now built, with the
-kit-run drift and the dip bench outside CI. Each row gives
+kit-run drift and the dip bench outside CI. The seventh (rows 58 to 68) read the plan after the
+noc took its charge-balanced sample timer and the preset its two parts, with no simulation.
+Each row gives
 the failing case, its severity, the fix in the design or the reason for none, and the run or
 test that covers it. A row whose cover is not built says so, and stands in signoff/pending.
 
@@ -433,3 +435,74 @@ limits; their figures are in the README's results.
      - None (row 24). GATE changes only in a low phase of CKV.
      - no_early_edge, clk_pulses_kept, clean_stop_rise and clean_stop_fall at every corner;
        seq_reset is not built, listed in signoff/pending
+   * - 58
+     - The timer leaves D3 at XF's trip for most of each cycle and ramps it slowly through it, so
+       XF and ES may draw through-current near a microampere.
+     - high
+     - None needed. The macro drew 149.9 nA at tt, 114.9 nA at slow and 203.6 nA at fast, and the
+       noc 20.7 nA at tt against 18.4 nA before the timer (wake, and nocbench with P2
+       still gated).
+     - active_current at tt, and the wake bench's current at slow and fast
+   * - 59
+     - D3 rests a few millivolts past the trip, so leakage, noise, coupling from P2's drivers or
+       supply bounce can fire PS more than once in a cycle and take a wrong sample.
+     - high
+     - None yet.
+     - no bench counts PS pulses a cycle, listed in signoff/pending (ps_pulse_count)
+   * - 60
+     - The plan leaves D3's state open while RUN is low. A floating D3 can draw current in
+       power-down, and at RUN's rise a D3 above the trip skips the first PS, while one at VSS
+       makes the first PS long.
+     - high
+     - None yet.
+     - pd_current at fast; the start-up is in signoff/pending (noc_startup_overlap)
+   * - 61
+     - The PS width follows CKV's high time, and the plan bounds it only at nocbench's 50 % duty.
+       A slow CKV at start-up stretches it, and the sink may run out of headroom at ff, 1.62 V.
+     - medium
+     - None yet.
+     - noc_ps_width at every corner, noc_ps_width_mismatch, and nocbench at the four crossings;
+       no sweep of CK's period and duty was run, listed in signoff/pending (ps_width_sweep)
+   * - 62
+     - The width ratio of 1/36 does not follow from 24 pull-ups against four stacks of ten, which
+       give 1/60, so a kick on VBP may set it and the bias may not drop out.
+     - low
+     - None. The measured width is 394 to 422 ns at the corners, 386 to 439 ns at the crossings
+       and 347 to 424 ns over five samples, against 300 to 500 ns; the source of the ratio was
+       not run down.
+     - noc_ps_width, noc_ps_width_mismatch, nocbench at the crossings
+   * - 63
+     - The disabled buffer, follower and lock amplifier leak onto OUT and VHOLD, an offset that
+       grows with temperature and moves the drift.
+     - medium
+     - None in the plan. The loop runs carry it.
+     - drift_standin at every corner (extracted ota)
+   * - 64
+     - The follower's load switches at every PS, and the loop during LOCK runs at twice its gain,
+       with a margin the plan does not show.
+     - medium
+     - None yet.
+     - preset_error and the wake bench at every corner and over five samples; no loop-gain run
+       with the lock amplifier on was made, listed in signoff/pending (lock_loop_margin)
+   * - 65
+     - During LOCK the loop settles on a mix of both amplifiers' offsets, so the frequency steps
+       when PRE falls.
+     - low
+     - None needed. The preset error is -1.56 to +0.93 % over five samples at tt.
+     - wake_mismatch_time, wake_mismatch_accuracy and preset_error
+   * - 66
+     - The follower holds VHOLD, not VSC, so VSC meets VREF only through the hold capacitor.
+     - low
+     - None yet.
+     - listed in signoff/pending (precharge)
+   * - 67
+     - No current budget was redone for the timer, the follower and the lock amplifier.
+     - medium
+     - None needed. The macro draws 149.9 nA at tt against 147.5 nA before (wake).
+     - active_current at tt
+   * - 68
+     - PRE and LOCK are decodes of a binary count and can glitch in the routed sequencer, which
+       zero-delay co-simulation cannot show.
+     - low
+     - None yet.
+     - the sequencer's flow is not built, listed in signoff/pending (lock_glitch)

@@ -13,5 +13,5 @@ git -C "$root" archive HEAD | tar -x -C "$work"
 cd "$work"
 patch -p1 < "$root/tools/duty_skew.patch"
 make netlists layout seq
-signoff sim signoff/illwake.toml nocbench --corner tt
-signoff sim signoff/illwake.toml wake --corner tt
+signoff sim signoff/illwake.toml nocbench --corner tt --samples 0
+signoff sim signoff/illwake.toml wake --corner tt --samples 0

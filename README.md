@@ -163,8 +163,8 @@ Longer runs that are recorded but not part of CI are `make duty-skew` (the loop 
 skewed), `make crossings` (block benches at the crossed corners, recorded in the illwake corner
 crossings), `make dip` (a supply dip with READY high), `make drift-kit` (the loop drift on
 the kit's own resistors), `make drift-mismatch` (the loop drift over three fixed-seed mismatch
-samples at tt) and `make restart` (EN dropped for one CKV cycle, and the loop released from 0.4
-to 1.1 MHz). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
+samples at tt) and `make restart` (EN dropped for one CKV cycle, the loop released from 0.4
+to 1.1 MHz, and the noc's start-up). The duty-skew run moved the loop from 32.82928 to 32.82884 kHz,
 -0.0013 %, for P1's duty moved from 47.7 % to 40.9 % (wake at tt, rref, scbank and ota
 extracted). That run was made before the noc's charge-balanced sample timer and the two-part
 preset, and was not repeated since.
