@@ -38,34 +38,34 @@ The macro has the pins below, all in one 1.62 V to 1.98 V domain.
 
 ## 2. Results
 
-The table below holds the figures of the sign-off run of commit d642c51 (`.ci/run` on a clean
-clone on 8 cores, 2026-12-24), with rref, scbank and ota extracted and the other blocks from
+The table below holds the figures of the sign-off run of commit 821bd87 (`.ci/run` on a clean
+clone on 8 cores, 2026-12-25), with rref, scbank and ota extracted and the other blocks from
 their schematics. It ended with SIGNOFF OPEN: every row with a bench was met, and the rows
 without one stand in signoff/pending. A whole run writes every row, with its status, to
 build/signoff/illwake/spec/table.md.
 
 | row | limit | figure (corner) | unit |
 |---|---|---|---|
-| lock_typical | min 32.113, max 33.423 | 32.83 (tt) | kHz |
-| lock | min 26.214, max 39.322 | 32.46 (fast), 34.09 (slow), 32.83 (tt) | kHz |
+| lock_typical | min 32.113, max 33.423 | 32.86 (tt) | kHz |
+| lock | min 26.214, max 39.322 | 32.47 (fast), 34.12 (slow), 32.86 (tt) | kHz |
 | clock_swing | min 90 | 100 (fast), 100 (slow), 100 (tt) | % of VDD |
-| trim_accuracy | max 0.5 | 0.3171 (fast), 0.07546 (slow), 0.1118 (tt) | % |
+| trim_accuracy | max 0.5 | 0.2343 (fast), 0.1861 (slow), 0.2064 (tt) | % |
 | trim_confirmed | min 1 | 1 (fast), 1 (slow), 1 (tt) |  |
-| trim_up | min 20 | 21.1 (fast), 20.5 (slow), 20.83 (tt) | % |
+| trim_up | min 20 | 21.09 (fast), 20.49 (slow), 20.82 (tt) | % |
 | trim_down | min 20 | 21.22 (fast), 20.99 (slow), 21.12 (tt) | % |
 | trim_step | max 0.7 | 0.6889 (fast), 0.6807 (slow), 0.6834 (tt) | % |
 | drift | max 150 | not run in CI, its bench runs by `make drift-kit` (signoff/pending) | ppm/C |
 | drift_stretch | max 60 | not run in CI, as drift | ppm/C |
-| line | max 1 | 0.1557 (fast), 0.1796 (slow), 0.167 (tt) | %/V |
-| active_current | max 350 | 147.5 (tt) | nA |
-| pd_current | max 10 | 1.117 (fast) | nA |
+| line | max 1 | 0.1835 (fast), 0.2009 (slow), 0.1877 (tt) | %/V |
+| active_current | max 350 | 149.9 (tt) | nA |
+| pd_current | max 10 | 1.19 (fast) | nA |
 | pd_outputs_low | max 0.1 | 3.588e-08 (fast), 3.271e-09 (slow), 4.672e-09 (tt) | V |
-| ready_time | max 3 | 2.222 (fast), 2.193 (slow), 2.214 (tt) | ms |
+| ready_time | max 3 | 2.236 (fast), 2.274 (slow), 2.261 (tt) | ms |
 | no_early_edge | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
-| ready_accuracy | max 2 | 0.3019 (fast), 0.2153 (slow), 0.2655 (tt) | % |
+| ready_accuracy | max 2 | 0.2864 (fast), 0.2295 (slow), 0.2534 (tt) | % |
 | clean_stop | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
-| spread | max 0.03 | 0.008291 (tt, sigma/mean of 30 samples) | |
-| loop_stability | max 20 | 14.91 (fast), 3.566 (slow), 9.445 (tt) | % |
+| spread | max 0.03 | 0.01077 (tt, sigma/mean of 30 samples) | |
+| loop_stability | max 20 | 11.78 (fast), 11.79 (slow), 11.67 (tt) | % |
 | bm_startup | max 200 | 52.1 (fast), 107.5 (slow), 20.73 (tt) | us |
 | model_match | max 1 | no bench built | % |
 | allan_stretch | max 20 | no bench built | ppm |
@@ -76,44 +76,45 @@ build/signoff/illwake/spec/table.md.
 | flow_setup_fast | min 0 | no bench built | ns |
 | flow_hold_slow | min 0 | no bench built | ns |
 | flow_hold_fast | min 0 | no bench built | ns |
-| drift_standin | max 150 | 69.2 (fast), 29.79 (slow), 42.46 (tt) | ppm/C |
-| trim_prediction | min -0.05, max 0.05 | 0.02703 (fast), 0.002483 (slow), 0.01599 (tt) | % |
-| preset_overshoot | max 5 | 0.1892 (fast), 0.168 (slow), 0.1669 (tt) | % |
-| preset_settling | max 350 | 66.16 (fast), 315.2 (slow), 180.2 (tt) | us |
-| preset_ringing | max 5 | 0.3109 (fast), 0.2814 (slow), 0.2587 (tt) | % |
-| preset_step_settling | max 100 | 29.51 (fast), 75.1 (slow), 47.01 (tt) | us |
-| noc_p1_peak | min 90 | 100.3 (fast), 100.9 (slow), 100.4 (tt) | % of VDD |
+| drift_standin | max 150 | 77.52 (fast), 27.64 (slow), 49.27 (tt) | ppm/C |
+| trim_prediction | min -0.05, max 0.05 | 0.02836 (fast), -0.02384 (slow), 0.003925 (tt) | % |
+| preset_overshoot | max 5 | 0.1258 (fast), 0.1698 (slow), 0.1726 (tt) | % |
+| preset_settling | max 350 | 63.31 (fast), 322 (slow), 185.8 (tt) | us |
+| preset_ringing | max 5 | 0.3078 (fast), 0.3128 (slow), 0.2884 (tt) | % |
+| preset_step_settling | max 100 | 29.87 (fast), 74.78 (slow), 47.25 (tt) | us |
+| noc_p1_peak | min 90 | 100.3 (fast), 100.8 (slow), 100.5 (tt) | % of VDD |
 | noc_p2_peak | min 90 | 100.5 (fast), 101.1 (slow), 100.7 (tt) | % of VDD |
-| noc_ps_peak | min 90 | 100.9 (fast), 101.4 (slow), 101.2 (tt) | % of VDD |
-| noc_ps_window | min 0, max 80 | 9.185 (fast), 12.4 (slow), 9.973 (tt) | ns |
-| noc_ps_width | min 300, max 500 | 303.6 (fast), 486.8 (slow), 385.2 (tt) | ns |
-| noc_ps_window_mismatch | min 0, max 80 | 9.701 (tt sample 1), 10.11 (tt sample 2), 9.973 (tt sample 3), 9.869 (tt sample 4), 10 (tt sample 5) | ns |
-| noc_nonoverlap_rise | min 200 | 893.3 (fast), 1213 (slow), 1089 (tt) | ns |
-| noc_nonoverlap_fall | min 200 | 1597 (fast), 2073 (slow), 1840 (tt) | ns |
+| noc_ps_peak | min 90 | 100.8 (fast), 101.4 (slow), 101.1 (tt) | % of VDD |
+| noc_ps_window | min 0, max 80 | 9.191 (fast), 12.4 (slow), 9.974 (tt) | ns |
+| noc_ps_width | min 300, max 500 | 422.3 (fast), 394.2 (slow), 420.9 (tt) | ns |
+| noc_ps_window_mismatch | min 0, max 80 | 9.792 (tt sample 1), 9.883 (tt sample 2), 10.11 (tt sample 3), 10.03 (tt sample 4), 9.943 (tt sample 5) | ns |
+| noc_ps_width_mismatch | min 300, max 500 | 336.2 (tt sample 1), 388.5 (tt sample 2), 344.4 (tt sample 3), 423.5 (tt sample 4), 405 (tt sample 5) | ns |
+| noc_nonoverlap_rise | min 200 | 814.4 (fast), 1277 (slow), 1047 (tt) | ns |
+| noc_nonoverlap_fall | min 200 | 1669 (fast), 2518 (slow), 2095 (tt) | ns |
 | clean_stop_rise | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | clean_stop_fall | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | clk_pulses_kept | max 0 | 0 (fast), 0 (slow), 0 (tt) |  |
 | por_release | min 0.9 | 1.206 (fast), 1.477 (slow), 1.367 (tt) | V |
 | por_static | max 0.1 | 0.009161 (fast), 0.005002 (slow), 0.005918 (tt) | nA |
-| loop_margin | min 60 | 66.26 (fast), 68.68 (slow), 67.18 (tt) | deg |
-| loop_settling | max 1 | 0.6807 (fast), 0.7533 (slow), 0.7607 (tt) | ms |
-| preset_error | min -30, max 30 | 2.235 (fast), 19.32 (slow), 9.771 (tt) | % |
-| ready_time_margin | max 2.7 | 2.222 (fast), 2.193 (slow), 2.214 (tt) | ms |
-| ready_accuracy_margin | max 2 | 0.1608 (fast), 0.1332 (slow), 0.1495 (tt) | % |
-| wake_mismatch_time | max 3 | 2.388 (tt sample 1), 2.329 (tt sample 2), 2.171 (tt sample 3), 2.134 (tt sample 4), 2.179 (tt sample 5) | ms |
-| wake_mismatch_accuracy | max 2 | 0.2464 (tt sample 1), 0.2001 (tt sample 2), 0.2431 (tt sample 3), 0.208 (tt sample 4), 0.2306 (tt sample 5) | % |
+| loop_margin | min 60 | 66.1 (fast), 68.5 (slow), 67 (tt) | deg |
+| loop_settling | max 1 | 0.4011 (fast), 0.558 (slow), 0.6716 (tt) | ms |
+| preset_error | min -30, max 30 | -0.4089 (fast), 1.751 (slow), 0.1236 (tt) | % |
+| ready_time_margin | max 2.7 | 2.236 (fast), 2.274 (slow), 2.261 (tt) | ms |
+| ready_accuracy_margin | max 2 | 0.1903 (fast), 0.1276 (slow), 0.101 (tt) | % |
+| wake_mismatch_time | max 3 | 2.251 (tt sample 1), 2.324 (tt sample 2), 2.237 (tt sample 3), 2.208 (tt sample 4), 2.262 (tt sample 5) | ms |
+| wake_mismatch_accuracy | max 2 | 0.2771 (tt sample 1), 0.2705 (tt sample 2), 0.2682 (tt sample 3), 0.2558 (tt sample 4), 0.253 (tt sample 5) | % |
 | wake_mismatch_early | max 0 | 0 (tt sample 1), 0 (tt sample 2), 0 (tt sample 3), 0 (tt sample 4), 0 (tt sample 5) |  |
-| ramp_ready_high | max 3 | 2.25 (fast), 2.195 (slow) | ms |
+| ramp_ready_high | max 3 | 2.261 (fast), 2.272 (slow) | ms |
 | ramp_early_high | max 0 | 0 (fast), 0 (slow) |  |
 | ramp_ready_once | min 1, max 1 | 1 (fast), 1 (slow) |  |
-| ramp_ready_low | max 3 | 2.234 (fast), 2.206 (slow) | ms |
+| ramp_ready_low | max 3 | 2.246 (fast), 2.284 (slow) | ms |
 | ramp_early_low | max 0 | 0 (fast), 0 (slow) |  |
 
 ## 3. Loop gain
 
 The loop's sampled gain is estimated from block benches at each corner by the loopgain bench
 (illwake/loopgain.py holds the model, section 4 of the architecture its equation). The table
-below comes from the same run.
+below comes from the sign-off run of commit d642c51, before the two-part preset and the noc's new timer.
 
 | corner | g_m (nS) | C_out (pF) | K_vco (%/mV) | branch share b | crossover (Hz) | ota lag (deg) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|
@@ -124,9 +125,11 @@ below comes from the same run.
 ## 4. Run time
 
 CI aims at 30 minutes, and the sign-off run is far over that. The clean-clone `.ci/run` of
-commit d642c51 took 5662 s on this machine's 8 cores, of which the sign-off's spec check took
-5575 s. Before its core runs settled at loose tolerances, the CI run of commit 1c93f30 passed
-in 6539 s, and that of commit 9d121e7, with the same benches, did not end within CI's 7200 s.
+commit 821bd87 took 7878 s on this machine's 8 cores, of which the sign-off's spec check took
+7785 s, over the 7200 s within which CI stopped the run of 9d121e7, and that of commit d642c51
+took 5662 s. The noc's charge-balanced timer and the two-part preset came between the two, and
+which of them costs the time was not run. Before its core runs settled at loose tolerances, the
+CI run of commit 1c93f30 passed in 6539 s, and that of commit 9d121e7, with the same benches, did not end within CI's 7200 s.
 The clean-clone run of commit 3edac99, with longer core records, took 8067 s here. The figure
 stands in signoff/pending (ci_time).
 
